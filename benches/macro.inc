@@ -1,0 +1,50 @@
+* ============================================================================
+* macro.inc  Postar macro with its bench sources and loads
+* ============================================================================
+
+.include ../spice/postar_top.spice
+.include ../spice/postar_core.spice
+.include ../spice/postar_ring.spice
+
+* defaults for a run by hand; the corner's values come after these
+.param vddd=1.2
+.param vctrl_start=0.55 vctrl_end=0.55 t_vctrl=1u
+.param band=1 enable_start=0 t_enable=1n
+.param band0_level={band-2*floor(band/2)} band1_level={floor(band/2)}
+.param vdd_offset=0 vdd_step=0 t_vdd=1u
+
+* supplies through the package and grid resistance
+vsupply  vdd_source  0 PWL(0 {vdd+vdd_offset} {t_vdd} {vdd+vdd_offset} {t_vdd+1n} {vdd+vdd_offset+vdd_step})
+rsupply  vdd_source  vdd  0.5
+vlogic   vddd_source 0 {vddd}
+rlogic   vddd_source vddd 0.5
+
+* loop filter output, noiseless so that .noise sees the macro alone
+vcontrol vctrl_source 0 ac 1 PWL(0 {vctrl_start} {t_vctrl} {vctrl_start} {t_vctrl+1n} {vctrl_end})
+rcontrol vctrl_source vctrl 2k noisy=0
+ccontrol vctrl 0 1p
+
+* CMOS pin drivers
+vband0   band0_source 0 {band0_level*vdd}
+rband0   band0_source band0 1k
+vband1   band1_source 0 {band1_level*vdd}
+rband1   band1_source band1 1k
+venable  enable_source 0 PWL(0 {enable_start*vdd} {t_enable} {enable_start*vdd} {t_enable+100p} {vdd})
+renable  enable_source en 1k
+vrefclk  refclk_source 0 0
+rrefclk  refclk_source ref_clk 1k
+vtesten  testen_source 0 0
+rtesten  testen_source test_en 1k
+
+xtop vdd vddd 0 vctrl band1 band0 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk test_en test_out postar_top
+
+* PLL phase inputs
+cload0 ph0 0 10f
+cload1 ph1 0 10f
+cload2 ph2 0 10f
+cload3 ph3 0 10f
+cload4 ph4 0 10f
+cload5 ph5 0 10f
+cload6 ph6 0 10f
+cload7 ph7 0 10f
+ctest  test_out 0 10f

@@ -1,0 +1,54 @@
+Postar startup: enable edge with every cell at equal outputs
+* ============================================================================
+* startup.sp  start-up from enable, band 0 at 0.3 V and band 3 at 0.8 V
+* ============================================================================
+* en is low at the operating point, so every output sits at vdd and the
+* offset filter is discharged. en rises at 2 ns. A reference run at each
+* point starts with the bias settled and stage 0 unbalanced, and gives the
+* period that the start-up must reach. The reduction takes the final swing
+* from 60 to 70 ns.
+
+.include macro.inc
+.param t_enable=2n
+.ic v(xtop.ring0)=0.7
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.vbn) v(en)
+
+* band 0 at 0.3 V
+alterparam band=0
+alterparam vctrl_start=0.3
+alterparam vctrl_end=0.3
+
+* reference, bias settled
+alterparam enable_start=1
+reset
+tran 5p 30n 0 5p
+rusage time
+wrdata startup_low_reference.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
+alterparam enable_start=0
+reset
+tran 5p 70n 0 5p
+rusage time
+wrdata startup_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.vbn) v(en)
+
+* band 3 at 0.8 V
+alterparam band=3
+alterparam vctrl_start=0.8
+alterparam vctrl_end=0.8
+
+* reference, bias settled
+alterparam enable_start=1
+reset
+tran 5p 30n 0 5p
+rusage time
+wrdata startup_high_reference.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
+alterparam enable_start=0
+reset
+tran 5p 70n 0 5p
+rusage time
+wrdata startup_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.vbn) v(en)
+.endc
+.end

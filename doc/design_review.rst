@@ -1,0 +1,118 @@
+=====================================
+Postar design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed twice by readers who had no part in it. Each finding
+below was worked as a concrete failing case. The table gives the case, its
+severity, the fix or the reason for none, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every output held at vdd, en rises. A short kick decays before vbn
+       and vbp settle, and a noiseless run never leaves the equilibrium.
+     - serious
+     - The kick holds stage 0 unbalanced from en until the bias is ready.
+       Benches other than startup and top start from an unbalanced stage 0.
+     - startup bench (time, release time, vbn at release), every corner
+   * - R2
+     - Fixed triode loads cannot span the current range at 1.08 V, and
+       loads sized for band 3 saturate at 800 MHz.
+     - serious
+     - Three load segments switched by band0 and band1, in the cells and
+       the replica.
+     - tuning bench (vbp and each load's Vsd - Vdsat at band 0, 0.3 V and
+       band 3, 0.8 V), replica_loop at both ends
+   * - R3
+     - About 300 runs from en, 15,000 s of CPU against 14,400 s.
+     - serious
+     - Run counts set per bench, oscillating initial conditions, control
+       stepped within one run, the bias block alone for bias_start.
+     - the cpu_s figure of every bench, summed in the README
+   * - R4
+     - The tuning ratio falls to 1.53 at fast_hot, so 700 to 900 MHz lies
+       in no band.
+     - serious
+     - Ratio f(0.8 V)/f(0.3 V) of 1.7 at typical, at least 1.55 everywhere,
+       with the current at 0.3 V included.
+     - tuning bench (coverage_mhz, ratio of each band), every corner
+   * - R5
+     - At 45 degrees a stage the ring swings 0.85 to 0.9 of Vsw, so a Vsw
+       of 0.36 V misses 300 mV.
+     - moderate
+     - Vsw floor raised, swing measured on each ring output. The first cut
+       swings only about 0.45 to 0.65 of Vsw (see the design notes), so the
+       row is not met yet.
+     - tuning bench (swing_mv), every corner
+   * - R6
+     - A Vsw of 0.55 V at slow_cold leaves the amplifier's tail 10 mV.
+     - moderate
+     - Reference of PTAT and CTAT shares, Vsw near 0.45 V when cold and
+       rising when hot, where the amplifier has headroom.
+     - replica_loop (tail Vds - Vdsat, DC loop gain), tuning (Vsw)
+   * - R7
+     - A five-transistor converter cannot pull its output below the first
+       inverter's threshold at fast_hot and 1.32 V.
+     - moderate
+     - Current-mirror OTA with an NMOS output mirror, then two inverters.
+     - top bench (phases), every corner
+   * - R8
+     - Offset and vctrl path noise gives about -87 dBc/Hz at 1 MHz.
+     - moderate
+     - Offset mirror filtered below 100 kHz, vctrl branches of at least
+       0.3 mA, estimate over the bias chain too.
+     - pnoise bench (stretch row)
+   * - R9
+     - No configuration runs drc, lvs or pex on the drawn core.
+     - moderate
+     - The drawn core gets a configuration of kind analog of its own.
+     - not built yet (the core is not drawn), listed as pending
+   * - C1
+     - en rises after a long idle time with the offset filter discharged.
+       In band 0 at 0.3 V the offset is most of the tail current, so the
+       ring starts slowly and at about half its frequency.
+     - serious
+     - The filter resistor is bypassed from the rise of en until the offset
+       mirror has settled.
+     - startup bench at 0.3 V and 0.8 V from a discharged filter, with the
+       frequency held to that of a settled run
+   * - C2
+     - The converters are only checked at the nominal point, 576 MHz at a
+       slow corner, never at 900 MHz there.
+     - moderate
+     - The top bench adds a run at the top of band 3, which lies at or
+       above 900 MHz at every corner, and reports the lower phase count.
+     - top bench (phases_a, phases_b), every corner
+   * - C3
+     - The serial format on test_out is not defined, so a tester can read
+       640 as 20, 320 or 1280.
+     - moderate
+     - Defined for the test logic: one high start bit, then the twelve
+       count bits MSB first, changing on the falling edge of ref_clk,
+       test_out low when idle.
+     - not built yet, listed as pending with the rule
+   * - C4
+     - The kick is released on vbn while vbp is still near vss, so the
+       loads are too strong and the imbalance decays.
+     - serious
+     - postar_replica drives a ready output once its output has settled to
+       vref, and postar_kick releases on ready, latched until en falls.
+     - startup bench (release time and vbn at release), every corner
+
+2. Checked and found sound
+==========================
+
+The replica loop's sign, band overlap for a uniform spread of 0.67 to 1.4
+times typical, the count width, the prescaler at 1 GHz at the slow corner,
+the pair and tail headroom at balance at slow_cold, and the power budget
+were worked by hand in the first review and found sound.

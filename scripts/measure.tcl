@@ -1,0 +1,280 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# measure.tcl  bench figures from the waveforms a deck wrote
+# ============================================================================
+# Usage: tclsh scripts/measure.tcl BENCH [FOLDER]
+# FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = number".
+
+source [file join [file dirname [info script]] wave.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)]} {
+        error "measure: $name is not set"
+    }
+    return $::env($name)
+}
+
+# CPU time of the run, the sum of the analysis times that the deck's
+# "rusage time" lines wrote after each analysis
+proc cpu_seconds {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "measure: no run.log in $folder"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)} $text]
+    if {[llength $found] == 0} {
+        error "measure: run.log has no analysis time line"
+    }
+    set total 0.0
+    foreach {line seconds} $found {
+        set total [expr {$total + $seconds}]
+    }
+    return $total
+}
+
+# Last value that the deck printed as "name = number" in run.log
+proc log_value {folder name} {
+    set handle [open [file join $folder run.log] r]
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $found] == 0 || ![string is double -strict [lindex $found end]]} {
+        error "measure: run.log has no value of $name"
+    }
+    return [lindex $found end]
+}
+
+proc ring_columns {columns prefix} {
+    set signals {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend signals [wave::column $columns "v($prefix$k)"]
+    }
+    return $signals
+}
+
+# Frequency of the differential ring phase 0 and the smallest single-ended
+# peak-to-peak of the eight ring outputs, over [from, to]
+proc ring_segment {columns from to} {
+    set times [wave::column $columns time]
+    set outputs [ring_columns $columns xtop.ring]
+    set phase0 [wave::difference [lindex $outputs 0] [lindex $outputs 4]]
+    set frequency [wave::frequency [wave::crossings $times $phase0 0.0 rise $from $to]]
+    set swing Inf
+    foreach output $outputs {
+        set swing [expr {min($swing, [wave::swing $times $output $from $to])}]
+    }
+    return [list $frequency $swing]
+}
+
+# ----------------------------------------------------------------------------
+# tuning
+# ----------------------------------------------------------------------------
+
+# Margin of a band is how far 700 to 900 MHz lies inside its range from
+# 0.3 V to 0.8 V; coverage is the best band's margin.
+proc measure_tuning {folder} {
+    set coverage -Inf
+    set swing Inf
+    for {set band 0} {$band < 4} {incr band} {
+        set columns [wave::read [file join $folder tuning_band$band.txt]]
+        lassign [ring_segment $columns 15e-9 30e-9] low lowSwing
+        lassign [ring_segment $columns 48e-9 63e-9] high highSwing
+        set low [expr {$low / 1e6}]
+        set high [expr {$high / 1e6}]
+        figure f_low_band${band}_mhz $low
+        figure f_high_band${band}_mhz $high
+        figure ratio_band$band [expr {$low > 0 ? $high / $low : 0.0}]
+        figure swing_band${band}_mv [expr {1e3 * min($lowSwing, $highSwing)}]
+        set coverage [expr {max($coverage, min(700.0 - $low, $high - 900.0))}]
+        set swing [expr {min($swing, $lowSwing, $highSwing)}]
+    }
+    figure coverage_mhz $coverage
+    figure swing_mv [expr {1e3 * $swing}]
+}
+
+# ----------------------------------------------------------------------------
+# phase
+# ----------------------------------------------------------------------------
+
+# A ring with fewer than 16 whole periods in the window gives 999 degrees.
+proc measure_phase {folder} {
+    set columns [wave::read [file join $folder phase.txt]]
+    set times [wave::column $columns time]
+    set outputs [ring_columns $columns xtop.ring]
+    set signals {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend signals [wave::difference [lindex $outputs $k] [lindex $outputs [expr {($k + 4) % 8}]]]
+    }
+    set errors [wave::phase_errors $times $signals 20e-9 45e-9]
+    if {$errors eq ""} {
+        set errors [lrepeat 8 999.0]
+    }
+    for {set k 1} {$k <= 8} {incr k} {
+        figure error_${k}_deg [lindex $errors $k-1]
+    }
+    lassign [ring_segment $columns 20e-9 45e-9] frequency swing
+    figure freq_point_mhz [expr {$frequency / 1e6}]
+}
+
+# ----------------------------------------------------------------------------
+# pnoise
+# ----------------------------------------------------------------------------
+
+# Narrowband FM gives L = S_f / (2 fm^2) for the bias chain, whose noise the
+# deck referred to vctrl. The ring's own part is
+# (8 / 3) k T gamma gm / I^2 (f0 / fm)^2 with gamma = 1.
+proc measure_pnoise {folder} {
+    set boltzmann 1.380649e-23
+    set offset 1e6
+    set carrier 800e6
+    set kelvin [expr {[environment SIGNOFF_TEMP] + 273.15}]
+    set kvco [log_value $folder kvco_hz_per_v]
+    set inputNoise [log_value $folder input_noise_v]
+    set gain [log_value $folder vbn_gain]
+    set gm [log_value $folder pair_gm_s]
+    set tail [log_value $folder tail_current_a]
+    if {$kvco <= 0 || $gain <= 0 || $tail <= 0} {
+        error "measure: pnoise inputs out of range (kvco $kvco, gain $gain, tail $tail)"
+    }
+
+    set bias [expr {($kvco * $inputNoise) ** 2 / (2.0 * $offset ** 2)}]
+    set ring [expr {8.0 / 3.0 * $boltzmann * $kelvin * $gm / $tail ** 2 * ($carrier / $offset) ** 2}]
+    figure bias_dbc_hz [expr {10.0 * log10($bias)}]
+    figure ring_dbc_hz [expr {10.0 * log10($ring)}]
+    figure dbc_hz [expr {10.0 * log10($bias + $ring)}]
+
+    # each device's share of the bias chain, largest first
+    set contributions [dict create]
+    set names [dict create]
+    set handle [open [file join $folder pnoise_devices.txt] r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^onoise_(\S+) = (\S+)$} $line -> name value] && $name ne "spectrum"} {
+            dict set names $name $value
+        }
+    }
+    close $handle
+    foreach name [dict keys $names] {
+        if {[llength [lsearch -all -glob [dict keys $names] "${name}_*"]] > 0} {
+            set share [expr {($kvco * [dict get $names $name] / $gain) ** 2 / (2.0 * $offset ** 2)}]
+            if {$share > 0} {
+                dict set contributions $name [expr {10.0 * log10($share)}]
+            }
+        }
+    }
+    if {[dict size $contributions] == 0} {
+        error "measure: pnoise_devices.txt lists no device"
+    }
+    foreach {name level} [lsort -stride 2 -index 1 -real -decreasing $contributions] {
+        puts [format "contribution %-60s %8.2f dBc/Hz" $name $level]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# CPU time alone
+# ----------------------------------------------------------------------------
+
+proc measure_cpu {folder} {
+}
+
+# ----------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------
+
+# The period must settle to that of a run started with the bias settled, so
+# that a slow offset filter cannot pass at the wrong frequency. A ring that
+# never settles gives 9999 ns, far above the row's limit.
+proc measure_startup {folder} {
+    set supply [environment SIGNOFF_VDD]
+    set worst 0.0
+    foreach run {low high} {
+        set reference [wave::read [file join $folder startup_${run}_reference.txt]]
+        lassign [ring_segment $reference 15e-9 30e-9] settled
+        figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
+
+        set columns [wave::read [file join $folder startup_$run.txt]]
+        set times [wave::column $columns time]
+        set outputs [ring_columns $columns xtop.ring]
+        set enable [lindex [wave::crossings $times [wave::column $columns v(en)] [expr {$supply / 2.0}] rise] 0]
+        if {$enable eq ""} {
+            error "measure: en never rises in startup_$run.txt"
+        }
+
+        set time {}
+        if {$settled > 0} {
+            set time [wave::settle_time $times $outputs $enable 60e-9 70e-9 [expr {1.0 / $settled}]]
+        }
+        set time [expr {$time eq "" ? 9999.0 : $time * 1e9}]
+        figure time_${run}_ns $time
+        set worst [expr {max($worst, $time)}]
+
+        lassign [ring_segment $columns 60e-9 70e-9] frequency swing
+        figure freq_${run}_mhz [expr {$frequency / 1e6}]
+        figure swing_${run}_mv [expr {$swing * 1e3}]
+
+        set ready [lindex [wave::crossings $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}] rise $enable] 0]
+        if {$ready eq ""} {
+            figure release_${run}_ns 9999
+        } else {
+            figure release_${run}_ns [expr {($ready - $enable) * 1e9}]
+            figure vbn_at_release_${run}_v [wave::value_at $times [wave::column $columns v(xtop.vbn)] $ready]
+        }
+    }
+    figure time_ns $worst
+}
+
+# ----------------------------------------------------------------------------
+# top
+# ----------------------------------------------------------------------------
+
+proc measure_top {folder} {
+    set supply [environment SIGNOFF_VDD]
+    set from 50e-9
+    set to 80e-9
+    set counts {}
+    foreach run {a b} {
+        set columns [wave::read [file join $folder top_$run.txt]]
+        set times [wave::column $columns time]
+        set outputs [ring_columns $columns ph]
+        set edges [wave::crossings $times [lindex $outputs 0] [expr {$supply / 2.0}] rise $from $to]
+        set frequency [expr {[wave::frequency $edges] / 1e6}]
+        set count [wave::phase_count $times $outputs $supply $from $to]
+        figure freq_${run}_mhz $frequency
+        figure phases_$run $count
+        lappend counts $count
+        if {$run eq "a"} {
+            figure freq_mhz $frequency
+        }
+    }
+    figure phases [tcl::mathfunc::min {*}$counts]
+}
+
+# ----------------------------------------------------------------------------
+# main
+# ----------------------------------------------------------------------------
+
+proc main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        error "usage: measure.tcl BENCH ?FOLDER?"
+    }
+    set bench [lindex $arguments 0]
+    set folder [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : [environment SIGNOFF_DIR]}]
+    if {[info commands measure_$bench] eq ""} {
+        error "measure: no reduction for bench $bench"
+    }
+    measure_$bench $folder
+    figure cpu_s [cpu_seconds $folder]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

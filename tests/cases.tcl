@@ -1,0 +1,380 @@
+# ============================================================================
+# cases.tcl  known-answer cases for wave.tcl and measure.tcl
+# ============================================================================
+
+set cases_dir [file join $here cases]
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+case read_small {
+    set columns [wave::read [file join $cases_dir small.txt]]
+    check {[dict keys $columns] eq {time v(a) v(b)}} "columns [dict keys $columns]"
+    check {[dict get $columns v(b)] eq {1.0 0.5 0.0}} "v(b) [dict get $columns v(b)]"
+}
+
+case read_missing {
+    fails {wave::read [file join $cases_dir absent.txt]} "wave: no file*"
+}
+
+case read_garbled {
+    fails {wave::read [file join $cases_dir garbled.txt]} "*'oops' is not a number"
+}
+
+case read_ragged {
+    fails {wave::read [file join $cases_dir ragged.txt]} "*has 2 values, not 3"
+}
+
+case read_headless {
+    fails {wave::read [file join $cases_dir headless.txt]} "*no header line*"
+}
+
+case read_backwards {
+    fails {wave::read [file join $cases_dir backwards.txt]} "*time runs backwards*"
+}
+
+case missing_column {
+    set columns [wave::read [file join $cases_dir small.txt]]
+    fails {wave::column $columns v(c)} "wave: no column v(c)*"
+}
+
+# ----------------------------------------------------------------------------
+# Crossings, frequency, swing
+# ----------------------------------------------------------------------------
+
+case rise_and_fall {
+    set t [times 5e-9 1e-12]
+    set v [sine $t 1e9 0.2 1.0]
+    set rises [wave::crossings $t $v 1.0 rise]
+    set falls [wave::crossings $t $v 1.0 fall]
+    check {[near [lindex $rises 0] 1e-9 1e-13]} "first rise at [lindex $rises 0]"
+    check {[near [lindex $falls 0] 0.5e-9 1e-13]} "first fall at [lindex $falls 0]"
+    check {[llength $rises] == 4 && [llength $falls] == 5} "[llength $rises] rises, [llength $falls] falls"
+}
+
+case frequency_known {
+    set t [times 20e-9 2e-12]
+    foreach frequency {1e9 5e8 8e8} {
+        set edges [wave::crossings [set t] [sine $t $frequency 0.2 1.0] 1.0 rise]
+        set measured [wave::frequency $edges]
+        check {abs($measured / $frequency - 1) < 1e-4} "$frequency measured as $measured"
+    }
+}
+
+case frequency_flat {
+    set t [times 10e-9 5e-12]
+    set v [lrepeat [llength $t] 1.1]
+    check {[wave::frequency [wave::crossings $t $v 1.0 rise]] == 0.0} "a flat line has a frequency"
+}
+
+case swing_window {
+    set t [times 10e-9 1e-12]
+    set v [sine $t 1e9 0.2 1.0]
+    check {[near [wave::swing $t $v 2e-9 6e-9] 0.4 1e-4]} "swing [wave::swing $t $v 2e-9 6e-9]"
+    fails {wave::swing $t $v 20e-9 30e-9} "wave: no sample*"
+}
+
+case value_at {
+    set t {0 1e-9 2e-9}
+    set v {0.0 1.0 3.0}
+    check {[near [wave::value_at $t $v 1.5e-9] 2.0 1e-12]} "interpolated [wave::value_at $t $v 1.5e-9]"
+    fails {wave::value_at $t $v 3e-9} "*after the last sample"
+}
+
+# ----------------------------------------------------------------------------
+# Phase errors
+# ----------------------------------------------------------------------------
+
+case phase_ideal {
+    set t [times 30e-9 2e-12]
+    set errors [wave::phase_errors $t [differentials [ring_outputs $t 8e8 [lrepeat 8 0.15]]] 2e-9 30e-9]
+    check {[llength $errors] == 8} "errors $errors"
+    foreach error $errors {
+        check {abs($error) < 0.05} "ideal ring gives $errors"
+    }
+}
+
+case phase_skew_sign {
+    set t [times 30e-9 1e-12]
+    set skews {0 0 0 2.0 0 0 -1.0 0}
+    set outputs [ring_outputs $t 8e8 [lrepeat 8 0.15] $skews]
+    # the skew moves the differential pair k, k+4 only through phase k
+    set signals {}
+    for {set k 0} {$k < 8} {incr k} {
+        set shifted [sine $t 8e8 0.15 1.0 [expr {45.0 * $k + [lindex $skews $k] + 180.0}]]
+        lappend signals [wave::difference [lindex $outputs $k] $shifted]
+    }
+    set errors [wave::phase_errors $t $signals 2e-9 30e-9]
+    set expected {0 0 2.0 -2.0 0 -1.0 1.0 0}
+    foreach error $errors want $expected {
+        check {abs($error - $want) < 0.05} "errors $errors, expected $expected"
+    }
+}
+
+case phase_reversed {
+    set t [times 30e-9 2e-12]
+    set outputs {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend outputs [sine $t 8e8 0.15 1.0 [expr {-45.0 * $k}]]
+    }
+    set errors [wave::phase_errors $t [differentials $outputs] 2e-9 30e-9]
+    check {[llength $errors] == 8 && abs([lindex $errors 0]) > 40} "reversed ring gives $errors"
+}
+
+case phase_too_short {
+    set t [times 10e-9 2e-12]
+    set errors [wave::phase_errors $t [differentials [ring_outputs $t 8e8 [lrepeat 8 0.15]]] 0 10e-9]
+    check {$errors eq ""} "eight periods gave $errors"
+    fails {wave::phase_errors $t {1 2 3} 0 1} "*eight signals*"
+}
+
+# ----------------------------------------------------------------------------
+# Converter phases
+# ----------------------------------------------------------------------------
+
+proc cmos_phases {t order {stuck -1} {weak -1}} {
+    set outputs {}
+    for {set k 0} {$k < 8} {incr k} {
+        if {$k == $stuck} {
+            lappend outputs [lrepeat [llength $t] 0.6]
+        } elseif {$k == $weak} {
+            lappend outputs [sine $t 8e8 0.4 0.6 [expr {$order * 45.0 * $k}]]
+        } else {
+            lappend outputs [square $t 8e8 1.2 [expr {$order * 45.0 * $k}]]
+        }
+    }
+    return $outputs
+}
+
+case phase_count_order {
+    set t [times 20e-9 2e-12]
+    check {[wave::phase_count $t [cmos_phases $t 1] 1.2 2e-9 20e-9] == 8} "ring order"
+    check {[wave::phase_count $t [cmos_phases $t -1] 1.2 2e-9 20e-9] == 0} "reversed order"
+}
+
+case phase_count_faults {
+    set t [times 20e-9 2e-12]
+    check {[wave::phase_count $t [cmos_phases $t 1 3] 1.2 2e-9 20e-9] == 6} "stuck phase 3 also breaks phase 4"
+    check {[wave::phase_count $t [cmos_phases $t 1 -1 5] 1.2 2e-9 20e-9] == 7} "phase 5 short of the rails"
+    set flat [lrepeat 8 [lrepeat [llength $t] 1.2]]
+    check {[wave::phase_count $t $flat 1.2 2e-9 20e-9] == 0} "flat outputs"
+}
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+# Ring whose amplitude grows as 1 - exp(-(t - start) / tau) from start
+proc growing_ring {t start tau} {
+    set pi [expr {acos(-1)}]
+    set outputs {}
+    for {set k 0} {$k < 8} {incr k} {
+        set output {}
+        foreach time $t {
+            set envelope [expr {$time < $start ? 0.0 : 1.0 - exp(-($time - $start) / $tau)}]
+            lappend output [expr {1.0 + 0.15 * $envelope * sin(2 * $pi * 8e8 * $time - $k * $pi / 4)}]
+        }
+        lappend outputs $output
+    }
+    return $outputs
+}
+
+case settle_known {
+    set t [times 70e-9 5e-12]
+    foreach tau {3e-9 6e-9} {
+        set time [wave::settle_time $t [growing_ring $t 1e-9 $tau] 1e-9 60e-9 70e-9]
+        set expected [expr {$tau * log(10.0)}]
+        check {$time ne "" && abs($time - $expected) < 1.5e-9} "tau $tau settled after $time, expected about $expected"
+    }
+}
+
+case settle_never {
+    set t [times 70e-9 5e-12]
+    set flat [lrepeat 8 [lrepeat [llength $t] 1.1]]
+    check {[wave::settle_time $t $flat 1e-9 60e-9 70e-9] eq ""} "a flat ring settled"
+}
+
+# ----------------------------------------------------------------------------
+# Bench reductions
+# ----------------------------------------------------------------------------
+
+# A band file: ring at low below 30 ns, at high after, amplitudes per output
+proc band_file {folder band low high amplitudes} {
+    set t [times 63e-9 5e-12]
+    set first [ring_outputs $t $low $amplitudes]
+    set second [ring_outputs $t $high $amplitudes]
+    set columns [list $t]
+    for {set k 0} {$k < 8} {incr k} {
+        set column {}
+        foreach time $t a [lindex $first $k] b [lindex $second $k] {
+            lappend column [expr {$time < 30.5e-9 ? $a : $b}]
+        }
+        lappend columns $column
+    }
+    write_wave [file join $folder tuning_band$band.txt] [ring_names xtop.ring] $columns
+}
+
+proc log_file {folder seconds} {
+    set handle [open [file join $folder run.log] w]
+    foreach value $seconds {
+        puts $handle "Total analysis time (seconds) = $value"
+    }
+    close $handle
+}
+
+case tuning_best_band {
+    set ranges {{500e6 850e6} {600e6 1020e6} {720e6 1225e6} {820e6 1395e6}}
+    foreach order {{0 1 2 3} {3 2 1 0}} {
+        set folder [scratch]
+        foreach band {0 1 2 3} slot $order {
+            set amplitudes [lrepeat 8 0.17]
+            # the smallest output moves with the order, so the minimum is found both ways
+            if {$band == 2} {
+                lset amplitudes [expr {$slot * 2}] 0.12
+            }
+            band_file $folder $band {*}[lindex $ranges [lindex $order $band]] $amplitudes
+        }
+        set result [figures {measure_tuning $folder}]
+        check {[near [dict get $result coverage_mhz] 100 0.5]} "coverage [dict get $result coverage_mhz] for order $order"
+        check {[near [dict get $result swing_mv] 240 1]} "swing [dict get $result swing_mv] for order $order"
+    }
+}
+
+case top_fewest_phases {
+    set t [times 80e-9 5e-12]
+    set good [cmos_phases $t 1]
+    set broken [cmos_phases $t 1 -1 2]
+    foreach {a b} [list $good $broken $broken $good] {
+        set folder [scratch]
+        write_wave [file join $folder top_a.txt] [ring_names ph] [linsert $a 0 $t]
+        write_wave [file join $folder top_b.txt] [ring_names ph] [linsert $b 0 $t]
+        set ::env(SIGNOFF_VDD) 1.2
+        set result [figures {measure_top $folder}]
+        check {[dict get $result phases] == 7} "phases [dict get $result phases]"
+        check {[near [dict get $result freq_mhz] 800 0.1]} "frequency [dict get $result freq_mhz]"
+    }
+}
+
+case cpu_sum {
+    set folder [scratch]
+    log_file $folder {1.5 2.25}
+    check {[near [cpu_seconds $folder] 3.75 1e-9]} "cpu [cpu_seconds $folder]"
+    log_file $folder {}
+    fails {cpu_seconds $folder} "*no analysis time line"
+}
+
+case missing_waveform {
+    set folder [scratch]
+    log_file $folder {1.0}
+    fails {main [list tuning $folder]} "wave: no file*"
+    fails {main [list nobench $folder]} "*no reduction for bench nobench"
+}
+
+case settle_wrong_frequency {
+    set t [times 70e-9 5e-12]
+    set slow {}
+    foreach output [growing_ring $t 1e-9 3e-9] {
+        set stretched {}
+        foreach time $t {
+            lappend stretched [wave::value_at $t $output [expr {$time / 2.0}]]
+        }
+        lappend slow $stretched
+    }
+    check {[wave::settle_time $t $slow 1e-9 60e-9 70e-9 1.25e-9] eq ""} "a ring at half frequency settled"
+    check {[wave::settle_time $t $slow 1e-9 60e-9 70e-9 2.5e-9] ne ""} "a ring at its reference did not settle"
+}
+
+# Start-up files for one run: growing ring, ready at release, en at 2 ns
+proc startup_files {folder run tau release} {
+    set t [times 70e-9 10e-12]
+    set outputs [growing_ring $t 2e-9 $tau]
+    set ready {}
+    set vbn {}
+    set enable {}
+    foreach time $t {
+        lappend ready [expr {$time < $release ? 0.0 : 1.2}]
+        lappend vbn [expr {0.5 * (1.0 - exp(-$time / 3e-9))}]
+        lappend enable [expr {$time < 2e-9 ? 0.0 : 1.2}]
+    }
+    write_wave [file join $folder startup_$run.txt] [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.vbn) v(en)] [concat [list $t] $outputs [list $ready $vbn $enable]]
+    set t [times 30e-9 10e-12]
+    write_wave [file join $folder startup_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
+}
+
+case startup_worst_run {
+    foreach {low high} {3e-9 6e-9 6e-9 3e-9} {
+        set folder [scratch]
+        startup_files $folder low $low 10e-9
+        startup_files $folder high $high 12e-9
+        set ::env(SIGNOFF_VDD) 1.2
+        set result [figures {measure_startup $folder}]
+        set expected [expr {1e9 * 6e-9 * log(10.0)}]
+        check {abs([dict get $result time_ns] - $expected) < 1.5} "start-up [dict get $result time_ns] ns, expected about $expected"
+        check {[near [dict get $result release_low_ns] 8.0 0.05]} "release [dict get $result release_low_ns]"
+        check {[near [dict get $result vbn_at_release_high_v] [expr {0.5 * (1 - exp(-4.0))}] 1e-3]} "vbn at release [dict get $result vbn_at_release_high_v]"
+    }
+}
+
+proc pnoise_files {folder kvco noise gain gm tail devices} {
+    set handle [open [file join $folder run.log] w]
+    puts $handle "kvco_hz_per_v = $kvco"
+    puts $handle "input_noise_v = $noise"
+    puts $handle "vbn_gain = $gain"
+    puts $handle "pair_gm_s = $gm"
+    puts $handle "tail_current_a = $tail"
+    close $handle
+    set handle [open [file join $folder pnoise_devices.txt] w]
+    puts $handle "inoise_spectrum = $noise"
+    foreach {name value} $devices {
+        puts $handle "onoise_$name = $value"
+        puts $handle "onoise_${name}_thermal = $value"
+    }
+    close $handle
+}
+
+case pnoise_known {
+    set folder [scratch]
+    # bias: (1e9 * 1e-8)^2 / 2e12 = 5e-11, ring: 8/3 k 300.15 * 4e-3 / (4e-4)^2 * 6.4e5
+    pnoise_files $folder 1e9 1e-8 0.5 4e-3 4e-4 {n.xa 2e-9 n.xb 4e-9}
+    set ::env(SIGNOFF_TEMP) 27
+    set result [figures {measure_pnoise $folder}]
+    set ring [expr {8.0 / 3.0 * 1.380649e-23 * 300.15 * 4e-3 / 16e-8 * 6.4e5}]
+    check {[near [dict get $result bias_dbc_hz] [expr {10 * log10(5e-11)}] 0.01]} "bias [dict get $result bias_dbc_hz]"
+    check {[near [dict get $result ring_dbc_hz] [expr {10 * log10($ring)}] 0.01]} "ring [dict get $result ring_dbc_hz]"
+    check {[near [dict get $result dbc_hz] [expr {10 * log10(5e-11 + $ring)}] 0.01]} "total [dict get $result dbc_hz]"
+    check {[string first "n.xb" $::captured] < [string first "n.xa" $::captured]} "contributions not largest first"
+}
+
+case pnoise_garbled {
+    set folder [scratch]
+    pnoise_files $folder 1e9 1e-8 0.5 4e-3 4e-4 {n.xa 2e-9}
+    set handle [open [file join $folder run.log] a]
+    puts $handle "vbn_gain = none"
+    close $handle
+    set ::env(SIGNOFF_TEMP) 27
+    fails {measure_pnoise $folder} "*no value of vbn_gain"
+    pnoise_files $folder 0 1e-8 0.5 4e-3 4e-4 {n.xa 2e-9}
+    fails {measure_pnoise $folder} "*out of range*"
+}
+
+case phase_reduction {
+    set t [times 45e-9 2e-12]
+    foreach skews {{0 0 3.0 0 0 0 0 0} {0 0 0 0 0 3.0 0 0}} {
+        set folder [scratch]
+        write_wave [file join $folder phase.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15] $skews] 0 $t]
+        set result [figures {measure_phase $folder}]
+        set worst 0.0
+        for {set k 1} {$k <= 8} {incr k} {
+            set worst [expr {max($worst, abs([dict get $result error_${k}_deg]))}]
+        }
+        # a 3 degree skew on one single-ended phase moves its differential by about half
+        check {$worst > 0.5 && $worst < 3.0} "worst error $worst for skews $skews"
+        check {[near [dict get $result freq_point_mhz] 800 0.1]} "frequency [dict get $result freq_point_mhz]"
+    }
+    set folder [scratch]
+    set flat [lrepeat 8 [lrepeat [llength $t] 1.0]]
+    write_wave [file join $folder phase.txt] [ring_names xtop.ring] [linsert $flat 0 $t]
+    set result [figures {measure_phase $folder}]
+    check {[dict get $result error_1_deg] == 999.0} "a flat ring gave [dict get $result error_1_deg]"
+}
