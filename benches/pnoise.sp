@@ -1,118 +1,81 @@
 Postar pnoise: phase noise at 1 MHz from 800 MHz, an estimate from .noise
 * ============================================================================
-* pnoise.sp  phase-noise estimate at 800 MHz from .noise
+* pnoise.sp  phase-noise estimate at the nominal point from .noise
 * ============================================================================
-* This is an estimate, as ngspice has no periodic noise analysis. The bias
-* chain's part is its noise referred to vctrl by .noise at vbn, times the
-* average tuning slope of the band, as narrowband FM. The ring's own part
-* comes from the pair's gm and the tail current at balance, by the
-* differential-ring expression of Hajimiri, Limotyrakis and Lee (Jitter and
-* phase noise in ring oscillators, 1999), with gamma taken as 1. The
-* reduction adds the two. The replica amplifier's noise on vbp is not in it.
+* This is an estimate, as ngspice has no periodic noise analysis, and the
+* whole macro has no DC solution that ngspice finds with en high. The deck
+* therefore holds the bias chain, the replica and one delay cell with its
+* inputs and outputs joined, which is the ring's balance point. It runs at
+* the nominal point (band 1, 0.55 V, about 800 MHz at typical in the top
+* deck) and is not moved to 800 MHz at the other corners.
+*
+* The bias chain's part is its noise referred to vctrl by .noise at vbn,
+* times a tuning slope that takes the frequency as proportional to the tail
+* current, which overstates it (the ring follows about I^0.6), as narrowband
+* FM. The ring's own part comes from the pair's gm and the tail current at
+* balance, by the differential-ring expression of Hajimiri, Limotyrakis and
+* Lee (Jitter and phase noise in ring oscillators, 1999), with gamma taken
+* as 1. The reduction adds the two. The replica amplifier's noise on vbp is
+* not in it.
 
-.include macro.inc
-.param enable_start=1 vctrl_start=0.3 vctrl_end=0.8 t_vctrl=30n
-.ic v(xtop.ring0)=0.7
+.include ../build/xschem/postar_bias.spice
+.include ../build/xschem/postar_v2i.spice
+.include ../build/xschem/postar_replica.spice
+.include ../build/xschem/postar_delay_cell.spice
+
+.param vctrl = 0.55
+
+* ----------------------------------------------------------------------------
+* Supply, controls and blocks
+* ----------------------------------------------------------------------------
+
+vdd      vdd   0     {vdd}
+ven      ven   0     {vdd}
+ren      ven   en    1k
+vband0   vb0   0     {vdd}
+rband0   vb0   band0 1k
+vband1   vb1   0     0
+rband1   vb1   band1 1k
+vcontrol vcs   0     dc {vctrl} ac 1
+rcontrol vcs   vctrl 2k noisy=0
+
+xbias    en iref vref vdd 0 postar_bias
+xv2i     vctrl band0 band1 iref en vbn vdd 0 postar_v2i
+xrep     vbn vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+xcell    balance balance balance balance vbn vbp vbpa vbpb vdd 0 postar_delay_cell
+cwiren   vbn   0     30f
+cwirep   vbp   0     30f
+cwirer   vref  0     20f
+
+.nodeset v(vbp)=0.35 v(ready)={vdd} v(xrep.boost)=0 v(xrep.comp_out)=0
 
 .control
-let target = 800e6
-let band_now = 1
-let margin = -9999e6
-let best_band = band_now
-let best_low = 0
-let best_high = 0
-let tries = 0
-while tries < 2
-  alterparam band = $&band_now
+
+* tuning slope, frequency taken as proportional to the tail current
+let tail = vector(3)
+let step = 0
+while step < 3
+  let level = 0.525 + 0.025 * step
+  alterparam vctrl = $&level
   reset
-  tran 5p 63n 0 5p
-  rusage time
-
-  let t_low_first = 0
-  let t_low_last = 0
-  let t_high_first = 0
-  let t_high_last = 0
-  meas tran t_low_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=15n
-  meas tran t_low_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=15n
-  meas tran t_high_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=48n
-  meas tran t_high_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=48n
-  let f_low = 0
-  let f_high = 0
-  if t_low_last > t_low_first
-    if t_low_last < 30n
-      let f_low = 4 / (t_low_last - t_low_first)
-    end
-  end
-  if t_high_last > t_high_first
-    let f_high = 4 / (t_high_last - t_high_first)
-  end
-  echo "band = $&band_now"
-  let f_low_mhz = f_low / 1e6
-  echo "f_low_mhz = $&f_low_mhz"
-  let f_high_mhz = f_high / 1e6
-  echo "f_high_mhz = $&f_high_mhz"
-
-  let band_margin = target - f_low
-  if f_high - target < band_margin
-    let band_margin = f_high - target
-  end
-  if f_low = 0
-    let band_margin = -9999e6
-  end
-  if band_margin > margin
-    let margin = band_margin
-    let best_band = band_now
-    let best_low = f_low
-    let best_high = f_high
-  end
-  if band_margin >= 0
-    break
-  end
-  if f_high < target
-    let band_now = band_now + 1
-  else
-    let band_now = band_now - 1
-  end
-  if band_now > 3
-    break
-  end
-  if band_now < 0
-    break
-  end
-  let tries = tries + 1
+  op
+  let tail[step] = @n.xcell.xm3.nsg13_lv_nmos[ids]
+  let step = step + 1
 end
-
-* control for 800 MHz, held inside the range
-let vstar = 0.55
-if best_high > best_low
-  let vstar = 0.3 + 0.5 * (target - best_low) / (best_high - best_low)
-end
-if vstar < 0.3
-  let vstar = 0.3
-end
-if vstar > 0.8
-  let vstar = 0.8
-end
-echo "vctrl_v = $&vstar"
-
-
-let kvco_hz_per_v = (best_high - best_low) / 0.5
+let kvco_hz_per_v = 800e6 * (tail[2] - tail[0]) / (0.05 * tail[1])
 echo "kvco_hz_per_v = $&kvco_hz_per_v"
 
-* balanced operating point at the 800 MHz control
-alterparam band = $&best_band
-alterparam vctrl_start = $&vstar
-alterparam vctrl_end = $&vstar
+* balance at the nominal point
+alterparam vctrl = 0.55
 reset
 op
-let pair_gm_s = @n.xtop.xcore.xring.xstage0.xm1.nsg13_lv_nmos[gm]
-let tail_current_a = @n.xtop.xcore.xring.xstage0.xm3.nsg13_lv_nmos[ids]
+let pair_gm_s = @n.xcell.xm1.nsg13_lv_nmos[gm]
+let tail_current_a = @n.xcell.xm3.nsg13_lv_nmos[ids]
 echo "pair_gm_s = $&pair_gm_s"
 echo "tail_current_a = $&tail_current_a"
 
 * bias chain noise at vbn, referred to vctrl, at 1 MHz
-noise v(xtop.vbn) vcontrol lin 1 1e6 1e6 1
-setplot noise1
+noise v(vbn) vcontrol lin 1 1e6 1e6 1
 let input_noise_v = inoise_spectrum
 let vbn_gain = onoise_spectrum / inoise_spectrum
 echo "input_noise_v = $&input_noise_v"

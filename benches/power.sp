@@ -2,102 +2,32 @@ Postar power: supply power at 900 MHz
 * ============================================================================
 * power.sp  analog supply power at the 900 MHz point
 * ============================================================================
-* A two-point run from band 1 finds the control voltage for 900 MHz. The
-* macro then runs there, and the power drawn from vdd (converters included,
-* the test logic on vddd excluded) is averaged over 15 to 30 ns.
+* Runs at 0.3 V and 0.8 V from band 1 on find the control voltage for 900
+* MHz. The macro then runs there, and the power drawn from vdd (converters
+* included, the test logic on vddd excluded) is averaged over 15 to 30 ns.
 
 .include macro.inc
-.param enable_start=1 vctrl_start=0.3 vctrl_end=0.8 t_vctrl=30n
+.param enable_start=1
 .ic v(xtop.ring0)=0.7
 
 .control
 let target = 900e6
 let band_now = 1
-let margin = -9999e6
-let best_band = band_now
-let best_low = 0
-let best_high = 0
-let tries = 0
-while tries < 2
-  alterparam band = $&band_now
-  reset
-  tran 5p 63n 0 5p
-  rusage time
+.endc
 
-  let t_low_first = 0
-  let t_low_last = 0
-  let t_high_first = 0
-  let t_high_last = 0
-  meas tran t_low_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=15n
-  meas tran t_low_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=15n
-  meas tran t_high_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=48n
-  meas tran t_high_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=48n
-  let f_low = 0
-  let f_high = 0
-  if t_low_last > t_low_first
-    if t_low_last < 30n
-      let f_low = 4 / (t_low_last - t_low_first)
-    end
-  end
-  if t_high_last > t_high_first
-    let f_high = 4 / (t_high_last - t_high_first)
-  end
-  echo "band = $&band_now"
-  let f_low_mhz = f_low / 1e6
-  echo "f_low_mhz = $&f_low_mhz"
-  let f_high_mhz = f_high / 1e6
-  echo "f_high_mhz = $&f_high_mhz"
+.include band_search.inc
 
-  let band_margin = target - f_low
-  if f_high - target < band_margin
-    let band_margin = f_high - target
-  end
-  if f_low = 0
-    let band_margin = -9999e6
-  end
-  if band_margin > margin
-    let margin = band_margin
-    let best_band = band_now
-    let best_low = f_low
-    let best_high = f_high
-  end
-  if band_margin >= 0
-    break
-  end
-  if f_high < target
-    let band_now = band_now + 1
-  else
-    let band_now = band_now - 1
-  end
-  if band_now > 3
-    break
-  end
-  if band_now < 0
-    break
-  end
-  let tries = tries + 1
-end
-
-* control for 900 MHz, held inside the range
-let vstar = 0.55
-if best_high > best_low
-  let vstar = 0.3 + 0.5 * (target - best_low) / (best_high - best_low)
-end
-if vstar < 0.3
-  let vstar = 0.3
-end
-if vstar > 0.8
-  let vstar = 0.8
-end
+.control
 echo "vctrl_v = $&vstar"
 
+* run at the 900 MHz point
 alterparam band = $&best_band
 alterparam vctrl_start = $&vstar
 alterparam vctrl_end = $&vstar
 reset
-tran 5p 30n 0 5p
+save v(xtop.ring0) v(xtop.ring4) v(vdd_source) i(vsupply)
+tran 20p 30n
 rusage time
-
 let t_first = 0
 let t_last = 0
 meas tran t_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=15n

@@ -25,12 +25,12 @@ alterparam vctrl_end=0.3
 * reference, bias settled
 alterparam enable_start=1
 reset
-tran 5p 30n 0 5p
+tran 20p 30n
 rusage time
 wrdata startup_low_reference.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
 alterparam enable_start=0
 reset
-tran 5p 70n 0 5p
+tran 20p 70n
 rusage time
 wrdata startup_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.vbn) v(en)
 
@@ -42,12 +42,12 @@ alterparam vctrl_end=0.8
 * reference, bias settled
 alterparam enable_start=1
 reset
-tran 5p 30n 0 5p
+tran 20p 30n
 rusage time
 wrdata startup_high_reference.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
 alterparam enable_start=0
 reset
-tran 5p 70n 0 5p
+tran 20p 70n
 rusage time
 wrdata startup_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.vbn) v(en)
 .endc

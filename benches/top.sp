@@ -19,7 +19,7 @@ alterparam band=1
 alterparam vctrl_start=0.55
 alterparam vctrl_end=0.55
 reset
-tran 5p 80n 0 5p
+tran 20p 80n
 rusage time
 wrdata top_a.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
@@ -28,7 +28,7 @@ alterparam band=3
 alterparam vctrl_start=0.8
 alterparam vctrl_end=0.8
 reset
-tran 5p 80n 0 5p
+tran 20p 80n
 rusage time
 wrdata top_b.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc

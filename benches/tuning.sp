@@ -1,57 +1,71 @@
-Postar tuning: every band, control stepped from 0.3 to 0.8 V
+Postar tuning: every band at both ends of the control range
 * ============================================================================
 * tuning.sp  tuning range, swing and load headroom in every band
 * ============================================================================
-* One run a band. The ring starts from stage 0 unbalanced with the bias
-* settled, runs at 0.3 V until 30 ns and at 0.8 V from 31 ns. The reduction
-* takes frequency and swing over 15 to 30 ns and 48 to 63 ns.
+* Two runs a band, at 0.3 V and at 0.8 V, each from a settled bias with
+* stage 0 unbalanced. The reduction takes frequency and swing over 15 to
+* 30 ns. A load's Vsd - Vdsat is read where stage 0 crosses balance, and is
+* negative in triode.
 
 .include macro.inc
-.param enable_start=1 vctrl_start=0.3 vctrl_end=0.8 t_vctrl=30n
+.param enable_start=1
 .ic v(xtop.ring0)=0.7
 
 .control
 set wr_singlescale
 set wr_vecnames
-let vsw = 0
 
 foreach band 0 1 2 3
   alterparam band=$band
+
+  * 0.3 V
   alterparam vctrl_start=0.3
+  alterparam vctrl_end=0.3
   reset
-
-  * load headroom at balance, band 0 at 0.3 V
-  if $band = 0
-    op
-    let vsw = v(vdd) - v(xtop.vref)
-    let vbp_low = v(xtop.xcore.vbp)
-    let margin = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
-    echo "vsw_v = $&vsw"
-    echo "vbp_band0_low_v = $&vbp_low"
-    echo "load_base_margin_band0_low_v = $&margin"
-  end
-
-  * load headroom at balance, band 3 at 0.8 V
-  if $band = 3
-    alterparam vctrl_start=0.8
-    reset
-    op
-    let vbp_high = v(xtop.xcore.vbp)
-    let margin = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
-    let margin_a = abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss])
-    let margin_b = abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss])
-    echo "vbp_band3_high_v = $&vbp_high"
-    echo "load_base_margin_band3_high_v = $&margin"
-    echo "load_a_margin_band3_high_v = $&margin_a"
-    echo "load_b_margin_band3_high_v = $&margin_b"
-    alterparam vctrl_start=0.3
-    reset
-  end
-
-  save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
-  tran 5p 63n 0 5p
+  save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
+  save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
+  save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
+  save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
+  tran 20p 30n
   rusage time
-  wrdata tuning_band{$band}.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
+  wrdata tuning_band{$band}_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
+  if $band = 0
+    let vsw_v = -1
+    let vbp_band0_low_v = -1
+    let load_base_margin_band0_low_v = -1
+    let m_base = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
+    let sw = v(vdd) - v(xtop.vref)
+    meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
+    meas tran vsw_v avg sw from=15n to=30n
+    meas tran vbp_band0_low_v avg v(xtop.xcore.vbp) from=15n to=30n
+    meas tran load_base_margin_band0_low_v find m_base at=t_cross
+  end
+
+  * 0.8 V
+  alterparam vctrl_start=0.8
+  alterparam vctrl_end=0.8
+  reset
+  save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
+  save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
+  save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
+  save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
+  tran 20p 30n
+  rusage time
+  wrdata tuning_band{$band}_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
+  if $band = 3
+    let vbp_band3_high_v = -1
+    let load_base_margin_band3_high_v = -1
+    let load_a_margin_band3_high_v = -1
+    let load_b_margin_band3_high_v = -1
+    let m_base = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
+    let m_a = abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss])
+    let m_b = abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss])
+    meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
+    meas tran vbp_band3_high_v avg v(xtop.xcore.vbp) from=15n to=30n
+    meas tran load_base_margin_band3_high_v find m_base at=t_cross
+    meas tran load_a_margin_band3_high_v find m_a at=t_cross
+    meas tran load_b_margin_band3_high_v find m_b at=t_cross
+  end
 end
 .endc
 .end

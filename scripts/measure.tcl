@@ -83,9 +83,10 @@ proc measure_tuning {folder} {
     set coverage -Inf
     set swing Inf
     for {set band 0} {$band < 4} {incr band} {
-        set columns [wave::read [file join $folder tuning_band$band.txt]]
+        set columns [wave::read [file join $folder tuning_band${band}_low.txt]]
         lassign [ring_segment $columns 15e-9 30e-9] low lowSwing
-        lassign [ring_segment $columns 48e-9 63e-9] high highSwing
+        set columns [wave::read [file join $folder tuning_band${band}_high.txt]]
+        lassign [ring_segment $columns 15e-9 30e-9] high highSwing
         set low [expr {$low / 1e6}]
         set high [expr {$high / 1e6}]
         figure f_low_band${band}_mhz $low
@@ -174,6 +175,28 @@ proc measure_pnoise {folder} {
     foreach {name level} [lsort -stride 2 -index 1 -real -decreasing $contributions] {
         puts [format "contribution %-60s %8.2f dBc/Hz" $name $level]
     }
+}
+
+# ----------------------------------------------------------------------------
+# curves
+# ----------------------------------------------------------------------------
+
+# Frequency and smallest swing at each control step, also written as a
+# table for the datasheet's plot
+proc measure_curves {folder} {
+    set table [open [file join $folder curves.dat] w]
+    puts $table "# band vctrl_v freq_mhz swing_mv"
+    for {set band 0} {$band < 4} {incr band} {
+        foreach control {0.3 0.4 0.5 0.6 0.7 0.8} step {0 1 2 3 4 5} {
+            set columns [wave::read [file join $folder curves_band${band}_$control.txt]]
+            lassign [ring_segment $columns 15e-9 25e-9] frequency swing
+            figure f_band${band}_step${step}_mhz [expr {$frequency / 1e6}]
+            puts $table [format "%d %.2f %.2f %.1f" $band $control [expr {$frequency / 1e6}] [expr {$swing * 1e3}]]
+        }
+        puts $table ""
+        puts $table ""
+    }
+    close $table
 }
 
 # ----------------------------------------------------------------------------

@@ -199,20 +199,13 @@ case settle_never {
 # Bench reductions
 # ----------------------------------------------------------------------------
 
-# A band file: ring at low below 30 ns, at high after, amplitudes per output
+# Band files: one run at low and one at high, amplitudes per output
 proc band_file {folder band low high amplitudes} {
-    set t [times 63e-9 5e-12]
-    set first [ring_outputs $t $low $amplitudes]
-    set second [ring_outputs $t $high $amplitudes]
-    set columns [list $t]
-    for {set k 0} {$k < 8} {incr k} {
-        set column {}
-        foreach time $t a [lindex $first $k] b [lindex $second $k] {
-            lappend column [expr {$time < 30.5e-9 ? $a : $b}]
-        }
-        lappend columns $column
+    set t [times 30e-9 5e-12]
+    foreach level {low high} frequency [list $low $high] {
+        set columns [linsert [ring_outputs $t $frequency $amplitudes] 0 $t]
+        write_wave [file join $folder tuning_band${band}_$level.txt] [ring_names xtop.ring] $columns
     }
-    write_wave [file join $folder tuning_band$band.txt] [ring_names xtop.ring] $columns
 }
 
 proc log_file {folder seconds} {

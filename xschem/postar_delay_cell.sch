@@ -10,7 +10,8 @@ for gain at balance, and their 29 um2 of gate keeps the offset
 near 0.8 mV at one sigma} 380 -180 0 0 0.25 0.25 {}
 T {tail: 8 units of the 4 um x 0.5 um vbn unit, 4:1 to the vbn diode;
 L = 0.5 um for output resistance (pushing) and matching} 380 60 0 0 0.25 0.25 {}
-T {loads: base, a and b in 1.00 : 0.20 : 0.44, L = 0.5 um so that
+T {loads: base, a and b in 1.00 : 0.35 : 0.85, the band current factors,
+L = 0.5 um so that
 the length mismatch stays below 1 %; band0 puts a on vbp (vbpa),
 band1 puts b on vbp (vbpb), otherwise their gates sit at vdd} 380 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -160 0 0 {name=M1 l=0.3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -18,10 +19,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 1 {name=M2 l=0.3u w=96u ng=16 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=M3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M4 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 1 {name=M5 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=M6 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 1 {name=M7 l=0.5u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=M8 l=0.5u w=7.04u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 1 {name=M9 l=0.5u w=7.04u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -400 0 0 {name=M6 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 1 {name=M7 l=0.5u w=5.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=M8 l=0.5u w=13.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -400 0 1 {name=M9 l=0.5u w=13.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {ipin.sym} -500 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -500 -580 0 0 {name=p2 lab=inn}
 C {opin.sym} -440 -600 0 0 {name=p3 lab=outp}

@@ -1,0 +1,195 @@
+postar replica_loop: phase margin of the replica-bias loop
+* ============================================================================
+* replica_loop.sp  Replica-bias loop gain at both ends of the load
+* ============================================================================
+*
+* The loop closes inside the block (amplifier output and replica load gate
+* share vbp), so it cannot be cut at a pin. It is measured closed instead:
+* with vref excited, the replica stage is H = v(replica)/v(vbp); with the
+* vbn diode current excited, the amplifier with everything on vbp is
+* A = v(vbp)/v(replica). Both nodes carry their real loads in both runs,
+* so T = -A H is the loop gain cut at vbp with its loading kept.
+
+.include ../build/xschem/postar_bias.spice
+.include ../build/xschem/postar_v2i.spice
+.include ../build/xschem/postar_replica.spice
+
+.param vctrl = 0.3
+.param band  = 0
+
+* ----------------------------------------------------------------------------
+* Supply, bias chain and controls
+* ----------------------------------------------------------------------------
+* The vbn diode current comes from the macro's own reference and V-to-I, so
+* the two ends are the real ones at each corner: band 0 at 0.3 V and band 3
+* at 0.8 V. iac excites the vbn node; vrefac sits in series with vref.
+
+vdd     vdd   0     {vdd}
+ven     ven   0     {vdd}
+ren     ven   en    1k
+vband0  vb0   0     {band > 0 ? vdd : 0}
+rband0  vb0   band0 1k
+vband1  vb1   0     {band > 0 ? vdd : 0}
+rband1  vb1   band1 1k
+vctl    vcs   0     {vctrl}
+rctl    vcs   vctrl 2k
+
+xbias   en iref vrefb vdd 0 postar_bias
+xv2i    vctrl band0 band1 iref en vbn vdd 0 postar_v2i
+cwiren  vbn   0     30f
+iac     vdd   vbn   dc 0 ac 0
+vrefac  vrefb vref  dc 0 ac 0
+cwirer  vref  0     20f
+
+* ----------------------------------------------------------------------------
+* Block and its load in the macro
+* ----------------------------------------------------------------------------
+
+xdut    vbn vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+cready  ready 0     10f
+
+* base segments of the eight ring outputs
+xbase1  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase2  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase3  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase4  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase5  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase6  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase7  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xbase8  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+cwire   vbp 0    30f
+
+* segments a
+xsega1  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega2  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega3  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega4  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega5  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega6  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega7  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+xsega8  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
+cwirea  vbpa 0   20f
+
+* segments b
+xsegb1  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb2  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb3  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb4  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb5  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb6  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb7  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+xsegb8  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
+cwireb  vbpb 0   20f
+
+* Copy of the amplifier tail (M6) at the same gate voltage, for its Vdsat.
+* Its drain follows vbn through the VCVS, so it takes no diode current.
+evbn    tcopy 0  vbn 0 1
+xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
+
+* Start from the settled state (ready high, start-up aids off).
+.nodeset v(vbp)=0.3 v(ready)={vdd} v(xdut.boost)=0 v(xdut.comp_out)=0
+
+.control
+
+* ----------------------------------------------------------------------------
+* Both ends of the load current
+* ----------------------------------------------------------------------------
+
+set end_names = ( low high )
+let pm_end = vector(2)
+let fu_end = vector(2)
+
+foreach end 0 1
+  if $end = 0
+    alterparam vctrl = 0.3
+    alterparam band = 0
+  else
+    alterparam vctrl = 0.8
+    alterparam band = 3
+  end
+  reset
+
+  * operating point
+  op
+  let vbp_v      = v(vbp)
+  let error_v    = v(xdut.replica) - v(vref)
+  let headroom_v = v(xdut.amp_tail) - @n.xtail.nsg13_lv_nmos[vdss]
+  let ready_v    = v(ready)
+  let vdd_v      = v(vdd)
+  set vbp_s      = "$&vbp_v"
+  set error_s    = "$&error_v"
+  set headroom_s = "$&headroom_v"
+  set settled    = 0
+  if ready_v > vdd_v/2
+    set settled = 1
+  end
+
+  * replica stage, vref excited
+  alter vrefac acmag = 1
+  ac dec 20 10 10g
+  let h = v(xdut.replica)/v(vbp)
+  set stage_plot = $curplot
+  alter vrefac acmag = 0
+
+  * amplifier and vbp node, diode current excited
+  alter iac acmag = 1u
+  ac dec 20 10 10g
+  let a = v(vbp)/v(xdut.replica)
+  alter iac acmag = 0
+
+  let t     = -{$stage_plot}.h*a
+  let mag   = db(t)
+  let phase = 180/pi*cph(t)
+  let dc_db = mag[0]
+  let fu = -999
+  let pm = -999
+  if ($settled = 1) & (dc_db > 0) & (vecmin(mag) < 0)
+    meas ac fu when mag=0 fall=1
+    meas ac phase_fu find phase when mag=0 fall=1
+    let pm = 180 + phase_fu
+  end
+  if fu < 0
+    let pm = -999
+  end
+  set pm_s = "$&pm"
+  set fu_s = "$&fu"
+  set dc_s = "$&dc_db"
+  let pm_end[$end] = pm
+  let fu_end[$end] = fu
+
+  if $end = 0
+    echo "vbp_low_v = $vbp_s"
+    echo "error_low_v = $error_s"
+    echo "tail_headroom_low_v = $headroom_s"
+    echo "dc_gain_low_db = $dc_s"
+    echo "fu_low_hz = $fu_s"
+    echo "pm_low_deg = $pm_s"
+    set pm_low = "$pm_s"
+  else
+    echo "vbp_high_v = $vbp_s"
+    echo "error_high_v = $error_s"
+    echo "tail_headroom_high_v = $headroom_s"
+    echo "dc_gain_high_db = $dc_s"
+    echo "fu_high_hz = $fu_s"
+    echo "pm_high_deg = $pm_s"
+    set pm_high = "$pm_s"
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Figure
+* ----------------------------------------------------------------------------
+
+let pm_low_v  = $pm_low
+let pm_high_v = $pm_high
+let pm_deg = pm_low_v
+if pm_high_v < pm_low_v
+  let pm_deg = pm_high_v
+end
+echo "pm_deg = $&pm_deg"
+
+rusage time
+
+.endc
+
+.end
