@@ -8,7 +8,7 @@ SOURCES  := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SOURCES:xschem/%.sch=build/xschem/%.spice)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists symbols test typical signoff clean
+.PHONY: all netlists symbols test typical signoff plots clean
 
 all: netlists
 
@@ -32,6 +32,14 @@ typical: netlists
 
 signoff: netlists
 	signoff run signoff/postar.toml -j $(JOBS)
+
+# datasheet curves from the curves deck at typical; the PNGs are committed
+CURVES := build/signoff/postar.sim.curves/spec/curves/typical/curves.dat
+
+plots: netlists
+	signoff sim signoff/postar.toml curves --corner typical -j $(JOBS)
+	gnuplot -e "data='$(CURVES)'; output='doc/img/tuning_typical.png'" doc/plots/tuning.gp
+	gnuplot -e "data='$(CURVES)'; output='doc/img/swing_typical.png'" doc/plots/swing.gp
 
 clean:
 	rm -rf build

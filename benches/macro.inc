@@ -48,3 +48,9 @@ cload5 ph5 0 10f
 cload6 ph6 0 10f
 cload7 ph7 0 10f
 ctest  test_out 0 10f
+
+* The macro's operating point with en high fails in gmin and source stepping
+* at some corners and bands; a 20 ns transient ramp finds it every time.
+.control
+optran 0 0 0 100p 20n 0
+.endc

@@ -47,9 +47,11 @@ cwiren   vbn   0     30f
 cwirep   vbp   0     30f
 cwirer   vref  0     20f
 
-.nodeset v(vbp)=0.35 v(ready)={vdd} v(xrep.boost)=0 v(xrep.comp_out)=0
-
 .control
+
+* gmin and source stepping fail at some corners; a 20 ns transient ramp
+* finds the operating point
+optran 0 0 0 100p 20n 0
 
 * tuning slope, frequency taken as proportional to the tail current
 let tail = vector(3)

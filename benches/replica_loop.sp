@@ -86,8 +86,10 @@ cwireb  vbpb 0   20f
 evbn    tcopy 0  vbn 0 1
 xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
 
-* Start from the settled state (ready high, start-up aids off).
-.nodeset v(vbp)=0.3 v(ready)={vdd} v(xdut.boost)=0 v(xdut.comp_out)=0
+* Start from the settled state (ready high, start-up aids off), with vbp
+* near its value at each end; a start far from it finds no solution at
+* slow_cold.
+.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xdut.boost)=0 v(xdut.comp_out)=0
 
 .control
 

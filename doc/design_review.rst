@@ -22,8 +22,9 @@ severity, the fix or the reason for none, and the run that covers it.
      - Every output held at vdd, en rises. A short kick decays before vbn
        and vbp settle, and a noiseless run never leaves the equilibrium.
      - serious
-     - The kick holds stage 0 unbalanced from en until the bias is ready.
-       Benches other than startup and top start from an unbalanced stage 0.
+     - The kick holds out0 low and out4 high from en until the replica
+       reports ready, so stage 0 starts fully unbalanced. Benches other
+       than startup and top start from an unbalanced stage 0.
      - startup bench (time, release time, vbn at release), every corner
    * - R2
      - Fixed triode loads cannot span the current range at 1.08 V, and
@@ -36,8 +37,10 @@ severity, the fix or the reason for none, and the run that covers it.
    * - R3
      - About 300 runs from en, 15,000 s of CPU against 14,400 s.
      - serious
-     - Run counts set per bench, oscillating initial conditions, control
-       stepped within one run, the bias block alone for bias_start.
+     - Run counts set per bench, oscillating initial conditions, 30 ns runs
+       from a settled bias for each control point (the replica loop
+       follows a control step only at about 1 mV/ns, so a step within one
+       run does not settle), the bias block alone for bias_start.
      - the cpu_s figure of every bench, summed in the README
    * - R4
      - The tuning ratio falls to 1.53 at fast_hot, so 700 to 900 MHz lies
@@ -70,8 +73,10 @@ severity, the fix or the reason for none, and the run that covers it.
      - Offset and vctrl path noise gives about -87 dBc/Hz at 1 MHz.
      - moderate
      - Offset mirror filtered below 100 kHz, vctrl branches of at least
-       0.3 mA, estimate over the bias chain too.
-     - pnoise bench (stretch row)
+       0.3 mA, estimate over the bias chain too. The estimate at typical
+       is dominated by the V-to-I mirrors (MPK, MPS, MNV), so the fix is
+       not complete.
+     - pnoise bench (stretch row), at the nominal point
    * - R9
      - No configuration runs drc, lvs or pex on the drawn core.
      - moderate
@@ -82,8 +87,9 @@ severity, the fix or the reason for none, and the run that covers it.
        In band 0 at 0.3 V the offset is most of the tail current, so the
        ring starts slowly and at about half its frequency.
      - serious
-     - The filter resistor is bypassed from the rise of en until the offset
-       mirror has settled.
+     - The filter capacitor is precharged from a copy of the iref diode
+       from the rise of en until the offset mirror has settled. The row is
+       not met at every corner yet (pending list).
      - startup bench at 0.3 V and 0.8 V from a discharged filter, with the
        frequency held to that of a settled run
    * - C2

@@ -20,7 +20,9 @@ T {outputs: MO1 + MO2 source iref (20 uA at typical), MS1 + MS2 feed
 the cascoded MNS diode (10 uA), MSW sinks twice that through
 Rsw = 24 k, vref = vdd - Vsw; CSW (5 x 5 um MIM) holds vref to vdd.} 1500 -720 0 0 0.25 0.25 {}
 T {start-up: stn is pulled high by MWK (0.3 uA) until MDET sees MN1
-current. While st is high MSU pulls pg and MSU2 pulls pcas low, MSU3
+current. MDET (2 um x 1 um) has a sixth of the W/L of MN1: an equal
+copy let go at about 1 % of the PTAT current, where the cascodes are
+still off, and left a second DC state at slow_cold. While st is high MSU pulls pg and MSU2 pulls pcas low, MSU3
 lifts vcn and MSU4 lifts c. MSU is long so that the first overshoot
 stays below 2x. en low precharges stn high and cuts every path.} 0 1220 0 0 0.25 0.25 {}
 T {disable: en low puts pg, pc, pcas at vdd and n1, c, ns, vcn at vss,
@@ -192,7 +194,7 @@ C {lab_pin.sym} 270 670 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 230 700 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 270 730 0 1 {name=l127 lab=stn}
 C {lab_pin.sym} 270 700 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 900 0 0 {name=MDET l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 900 0 0 {name=MDET l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 870 0 1 {name=l129 lab=stn}
 C {lab_pin.sym} 230 900 0 0 {name=l130 lab=n1}
 C {lab_pin.sym} 270 930 0 1 {name=l131 lab=vss}

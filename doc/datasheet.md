@@ -1,0 +1,72 @@
+# Postar datasheet
+
+## 1 Description
+
+Postar is an eight-phase ring VCO hard macro on IHP SG13G2 (sg13_lv
+devices) for the clock PLL of an automotive sensor-interface chip. Four
+differential delay cells form a ring with one crossed connection, so the
+eight outputs are 45 degrees apart. Each cell is an NMOS pair with an NMOS
+tail and PMOS loads in triode. A replica of one half cell holds the low level
+of the outputs a fixed swing (Vsw) below vdd, so the tail current sets the
+frequency. The V-to-I turns the control voltage into the tail current and
+adds a band offset from the bias reference, and band0 and band1 scale both
+the current and the load width. Eight CML-to-CMOS converters give
+rail-to-rail phases.
+
+Every figure in this datasheet comes from the schematic with estimated wire
+loads. The core is not drawn yet.
+
+## 2 Pins
+
+The macro has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V for the oscillator, bias and converters |
+| vddd | supply | 1.08 to 1.32 V for the test logic |
+| vss | ground | common ground |
+| vctrl | analog in | 0.3 to 0.8 V from the PLL loop filter |
+| band1, band0 | in | band select, band = 2 band1 + band0 |
+| en | in | enable; low powers the macro down with every output at vdd |
+| ph0 to ph7 | out | CMOS phases at 45 degree steps, each loaded by 10 fF |
+| ref_clk | in | 20 MHz test reference (test logic not built yet) |
+| test_en | in | test mode (test logic not built yet) |
+| test_out | out | serial count; tied low until the test logic is built |
+
+## 3 Bands
+
+Each band scales the tail current and the load width by the same factor.
+
+| Band | band1 | band0 | Current and load factor |
+|---|---|---|---|
+| 0 | 0 | 0 | 1.00 |
+| 1 | 0 | 1 | 1.35 |
+| 2 | 1 | 0 | 1.85 |
+| 3 | 1 | 1 | 2.20 |
+
+## 4 Performance
+
+The table gives the figures of the CI sign-off run named in the README, at
+each corner, against the specification's limits.
+
+PERFORMANCE_TABLE
+
+## 5 Curves
+
+Frequency against control in every band at typical, from the curves deck
+(`make plots`, which runs it with `signoff sim` and draws the curves with
+doc/plots/tuning.gp). The shaded band is the 700 to 900 MHz range.
+
+![Tuning curves at typical](img/tuning_typical.png)
+
+The smallest swing of the eight ring outputs at the same points, from the
+same run (doc/plots/swing.gp).
+
+![Ring swing at typical](img/swing_typical.png)
+
+## 6 Start-up
+
+en low holds vbn and vbp at vss, so every output sits at vdd. When en rises,
+the reference, the V-to-I and the replica settle, and the kick holds out0 low
+and out4 high until the replica's ready output rises. The kick is then
+released and latched off until en falls.
