@@ -9,8 +9,8 @@ tail current, and eight CML-to-CMOS converters drive the PLL. A one-pin test
 mode will count phase 0 against a 20 MHz reference for production test.
 
 The analog blocks exist as first-cut transistor schematics. The test logic,
-the real-number model and the drawn core are not built yet (see the pending
-list below).
+the real-number model and the drawn core are not built yet, and stand in
+signoff/pending.
 
 ## 1 Block diagram
 
@@ -40,10 +40,36 @@ Every figure below comes from the schematic (no layout exists yet), with the
 estimated wire loads of the SPICE levels. Each was printed by the CI run of
 `signoff run signoff/postar.toml` named in the table, at the corner given.
 
-RESULTS_TABLE
+The run is `.ci/run` on a clean clone of commit 138ee3a (21 minutes on 8
+cores). Rows are those of the specification; "open" rows stand in
+signoff/pending with their reasons.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|
+| main_typical, frequency at band 1, 0.55 V (MHz) | 700 to 900 | 797.7 | | | | | met |
+| main_corners, phases in ring order | 8 | 8 | 8 | 8 | 8 | 8 | met |
+| tuning_range, margin (MHz) | at least 0 | 106.4 | no value | 62.1 | no value | 39.0 | open |
+| swing (mV) | at least 300 | 206.9 | no value | 230.9 | no value | 256.2 | open |
+| pushing at 800 MHz (MHz/V) | at most 80 | 287.0 | no value | 430.9 | no value | 224.5 | open |
+| startup (ns) | at most 50 | 49.9 | no value | 62.8 | no value | no value | open |
+| power at 900 MHz (mW) | at most 6 | 5.79 | | | | | met |
+| replica_stability, phase margin (deg) | at least 45 | 64.2 | 63.1 | 71.3 | 54.3 | 59.8 | met |
+| bias_startup, current ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
+| mismatch_800, 30 samples (MHz) | at least 0 | | no value | | | | open |
+| phase_error_1 to _8, 30 samples (deg) | at most 1 | | no value | | | | open |
+| phase_noise, estimate at band 1, 0.55 V (dBc/Hz, stretch) | at most -92 | -79.0 | no value | -78.8 | -79.8 | -79.8 | stretch |
+
+"no value" means the ring did not run in that deck at that corner (9999 or
+-9999 printed, or no figure). At slow_cold and fast_cold the decks that
+start from an operating point with en high find the V-to-I and the replica
+in a DC state that the start-up from en never reaches, with vbp near vdd
+(design notes, cold operating point). The startup deck's own settled
+reference run starts from that state too. At fast_hot, band 0 at 0.3 V, the
+kick is released only 64 ns after en. The rows of the model, the test logic
+and its flow have no bench yet.
 
 The frequency, swing and tuning curves of every band at typical are in the
-datasheet (doc/datasheet.md).
+datasheet, section 5.
 
 ## 3 Set-up
 
@@ -82,4 +108,9 @@ a clean clone. `make plots` remakes the datasheet curves.
 
 ## 5 CPU time
 
-Every bench prints its own ngspice analysis time as cpu_s. CPU_SUMMARY
+Every bench prints its own ngspice analysis time as cpu_s. In the CI run
+above the benches took 8,197 s of analysis time in all (phase 3,078 s,
+cover800 2,160 s, tuning 752 s, startup 728 s, pushing 680 s, top 660 s,
+the rest 140 s), about 17 minutes on 8 cores against the 30-minute aim for
+the whole of CI, and .ci/run took 21 minutes. The curves deck is not run by
+CI, since no row uses it.

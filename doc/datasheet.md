@@ -49,13 +49,35 @@ Each band scales the tail current and the load width by the same factor.
 The table gives the figures of the CI sign-off run named in the README, at
 each corner, against the specification's limits.
 
-PERFORMANCE_TABLE
+All figures come from the schematic, in the CI run named in the README
+(`.ci/run` on commit 138ee3a). A row marked open is not met yet.
+
+| Parameter | Condition | Limit | typical | Worst corner | Status |
+|---|---|---|---|---|---|
+| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 797.7 MHz | | met |
+| Phases in ring order | every corner, 10 fF | 8 | 8 | 8 | met |
+| Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 106 MHz | 39 MHz at fast_hot; none at the cold corners | open |
+| Tuning ratio f(0.8 V)/f(0.3 V) | band 0 | | 1.76 | 1.57 at fast_hot | |
+| Ring swing | every output | at least 300 mV | 207 mV | | open |
+| Supply pushing | 800 MHz | at most 80 MHz/V | 287 MHz/V | 431 MHz/V at slow_hot | open |
+| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | 49.9 ns | 62.8 ns at slow_hot | open |
+| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.79 mW | | met |
+| Replica loop phase margin | both ends of the current | at least 45 deg | 64.2 deg | 54.3 deg at fast_cold | met |
+| Reference after a supply ramp | over forced-on | at least 0.95 | 1.00 | 1.00 | met |
+| Phase noise, estimate | 1 MHz from 800 MHz | at most -92 dBc/Hz | -79.0 dBc/Hz | | stretch |
+
+The cold corners give no value for the rows whose decks start from an
+operating point with en high, because that point has vbp near vdd there
+(design notes, cold operating point).
 
 ## 5 Curves
 
 Frequency against control in every band at typical, from the curves deck
-(`make plots`, which runs it with `signoff sim` and draws the curves with
-doc/plots/tuning.gp). The shaded band is the 700 to 900 MHz range.
+(`make plots`, which runs it with `signoff sim` on commit 138ee3a's blocks
+and draws the curves with doc/plots/tuning.gp). The shaded band is the 700 to
+900 MHz range. The point at band 0, 0.6 V is missing: its operating point
+came out in the DC state with vbp near vdd, and the ring did not run (design
+notes, cold operating point).
 
 ![Tuning curves at typical](img/tuning_typical.png)
 

@@ -12,6 +12,22 @@ stepping and the default transient op all ended in NaN node voltages. Which
 decks failed changed with the supply's source resistance (0.5, 0.1 or
 0.001 ohm) and with rshunt, so no single element was at fault.
 
-Fix: every deck sets the transient op to a 20 ns ramp (optran). Run on the
-macro at every corner, in every band, at 0.3 V and at 0.8 V, it found the
-operating point each time, without rshunt and with the supply's 0.5 ohm.
+Every macro deck now sets the transient op to a 20 ns ramp (optran), and
+the operating point then solves in every band at every corner, at 0.3 V and
+at 0.8 V. At typical, slow_hot and fast_hot it is the settled state that the
+start-up from en reaches. At slow_cold, and after the change of the bias
+detector also at fast_cold, it is not: vbp sits near vdd and the ring does
+not run, while the top and startup decks, which start from en low, run
+there (see the note on the bias start-up detector). Nodesets at the settled
+node voltages of the replica_loop deck did not change the result at
+slow_cold. This is open, and the rows that these decks judge at those
+corners are on the pending list. The same state also turned up once at
+typical, at band 0 and 0.6 V in the curves deck.
+
+Read at fast_cold, band 0, 0.3 V (tuning deck's operating point): vbp is
+0.98 V, the replica output and ring1 sit at 0 V, vbn is 0.33 V and the
+amplifier's tail node at 0.79 V. The amplifier's tail (M6, 0.7 um x 0.2 um
+on vbn) then carries almost nothing, because the short device's threshold
+is high, so M14 cannot pull vbp down and the loads stay off. An amplifier
+tail that keeps its current at the bottom of the vbn range is the likely
+fix.
