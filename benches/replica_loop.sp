@@ -97,9 +97,6 @@ xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
 * Both ends of the load current
 * ----------------------------------------------------------------------------
 
-set end_names = ( low high )
-let pm_end = vector(2)
-let fu_end = vector(2)
 
 foreach end 0 1
   if $end = 0
@@ -156,8 +153,6 @@ foreach end 0 1
   set pm_s = "$&pm"
   set fu_s = "$&fu"
   set dc_s = "$&dc_db"
-  let pm_end[$end] = pm
-  let fu_end[$end] = fu
 
   if $end = 0
     echo "vbp_low_v = $vbp_s"

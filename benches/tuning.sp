@@ -17,54 +17,42 @@ set wr_vecnames
 
 foreach band 0 1 2 3
   alterparam band=$band
-
-  * 0.3 V
-  alterparam vctrl_start=0.3
-  alterparam vctrl_end=0.3
-  reset
-  save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
-  save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
-  save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
-  save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
-  tran 20p 30n
-  rusage time
-  wrdata tuning_band{$band}_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
-  if $band = 0
-    let vsw_v = -1
-    let vbp_band0_low_v = -1
-    let load_base_margin_band0_low_v = -1
-    let m_base = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
-    let sw = v(vdd) - v(xtop.vref)
-    meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
-    meas tran vsw_v avg sw from=15n to=30n
-    meas tran vbp_band0_low_v avg v(xtop.xcore.vbp) from=15n to=30n
-    meas tran load_base_margin_band0_low_v find m_base at=t_cross
-  end
-
-  * 0.8 V
-  alterparam vctrl_start=0.8
-  alterparam vctrl_end=0.8
-  reset
-  save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
-  save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
-  save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
-  save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
-  tran 20p 30n
-  rusage time
-  wrdata tuning_band{$band}_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
-  if $band = 3
-    let vbp_band3_high_v = -1
-    let load_base_margin_band3_high_v = -1
-    let load_a_margin_band3_high_v = -1
-    let load_b_margin_band3_high_v = -1
+  foreach level 0.3 0.8
+    alterparam vctrl_start=$level
+    alterparam vctrl_end=$level
+    reset
+    save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
+    save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
+    save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
+    save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
+    tran 20p 30n
+    rusage time
+    wrdata tuning_band{$band}_{$level}.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7)
     let m_base = abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss])
     let m_a = abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss])
     let m_b = abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds]) - abs(@n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss])
-    meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
-    meas tran vbp_band3_high_v avg v(xtop.xcore.vbp) from=15n to=30n
-    meas tran load_base_margin_band3_high_v find m_base at=t_cross
-    meas tran load_a_margin_band3_high_v find m_a at=t_cross
-    meas tran load_b_margin_band3_high_v find m_b at=t_cross
+
+    * band 0 at 0.3 V
+    if $band = 0
+      if $level = 0.3
+        let sw = v(vdd) - v(xtop.vref)
+        meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
+        meas tran vsw_v avg sw from=15n to=30n
+        meas tran vbp_band0_low_v avg v(xtop.xcore.vbp) from=15n to=30n
+        meas tran load_base_margin_band0_low_v find m_base at=t_cross
+      end
+    end
+
+    * band 3 at 0.8 V
+    if $band = 3
+      if $level = 0.8
+        meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
+        meas tran vbp_band3_high_v avg v(xtop.xcore.vbp) from=15n to=30n
+        meas tran load_base_margin_band3_high_v find m_base at=t_cross
+        meas tran load_a_margin_band3_high_v find m_a at=t_cross
+        meas tran load_b_margin_band3_high_v find m_b at=t_cross
+      end
+    end
   end
 end
 .endc

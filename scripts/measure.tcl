@@ -83,9 +83,9 @@ proc measure_tuning {folder} {
     set coverage -Inf
     set swing Inf
     for {set band 0} {$band < 4} {incr band} {
-        set columns [wave::read [file join $folder tuning_band${band}_low.txt]]
+        set columns [wave::read [file join $folder tuning_band${band}_0.3.txt]]
         lassign [ring_segment $columns 15e-9 30e-9] low lowSwing
-        set columns [wave::read [file join $folder tuning_band${band}_high.txt]]
+        set columns [wave::read [file join $folder tuning_band${band}_0.8.txt]]
         lassign [ring_segment $columns 15e-9 30e-9] high highSwing
         set low [expr {$low / 1e6}]
         set high [expr {$high / 1e6}]

@@ -202,7 +202,7 @@ case settle_never {
 # Band files: one run at low and one at high, amplitudes per output
 proc band_file {folder band low high amplitudes} {
     set t [times 30e-9 5e-12]
-    foreach level {low high} frequency [list $low $high] {
+    foreach level {0.3 0.8} frequency [list $low $high] {
         set columns [linsert [ring_outputs $t $frequency $amplitudes] 0 $t]
         write_wave [file join $folder tuning_band${band}_$level.txt] [ring_names xtop.ring] $columns
     }
