@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval wave {
-    namespace export read crossings frequency swing phase_errors phase_count settle_time value_at
+    namespace export read crossings frequency extremes swing phase_errors phase_count settle_time value_at
 }
 
 # ----------------------------------------------------------------------------
@@ -110,8 +110,8 @@ proc wave::frequency {edges} {
     return [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
 }
 
-# Peak-to-peak of values whose time lies in [from, to].
-proc wave::swing {times values from to} {
+# Lowest and highest of values whose time lies in [from, to].
+proc wave::extremes {times values from to} {
     set low Inf
     set high -Inf
     foreach time $times value $values {
@@ -123,6 +123,12 @@ proc wave::swing {times values from to} {
     if {$low == Inf} {
         error "wave: no sample between $from and $to"
     }
+    return [list $low $high]
+}
+
+# Peak-to-peak of values whose time lies in [from, to].
+proc wave::swing {times values from to} {
+    lassign [extremes $times $values $from $to] low high
     return [expr {$high - $low}]
 }
 
@@ -217,15 +223,7 @@ proc wave::phase_count {times outputs supply from to} {
 
     set count 0
     for {set k 0} {$k < 8} {incr k} {
-        set output [lindex $outputs $k]
-        set low Inf
-        set high -Inf
-        foreach time $times value $output {
-            if {$time >= $from && $time <= $to} {
-                set low [expr {min($low, $value)}]
-                set high [expr {max($high, $value)}]
-            }
-        }
+        lassign [extremes $times [lindex $outputs $k] $from $to] low high
         if {$low > 0.1 * $supply || $high < 0.9 * $supply} {
             continue
         }
