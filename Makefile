@@ -8,7 +8,7 @@ SOURCES  := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SOURCES:xschem/%.sch=build/xschem/%.spice)
 JOBS     ?= $(shell nproc)
 
-.PHONY: all netlists symbols test typical signoff plots clean
+.PHONY: all netlists symbols test typical signoff plots crossings clean
 
 all: netlists
 
@@ -40,6 +40,20 @@ plots: netlists
 	signoff sim signoff/postar.toml curves --corner typical -j $(JOBS)
 	gnuplot -e "data='$(CURVES)'; output='doc/img/tuning_typical.png'" doc/plots/tuning.gp
 	gnuplot -e "data='$(CURVES)'; output='doc/img/swing_typical.png'" doc/plots/swing.gp
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS        := slow_cold_high fast_hot_low typical_rc_slow typical_rc_fast
+CROSSING_BENCHES := bias_start replica_loop top
+
+crossings: netlists
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	    done; \
+	done
+	grep -h '^row' build/crossings/*.log
 
 clean:
 	rm -rf build

@@ -12,9 +12,12 @@
 .param band=1 enable_start=0 t_enable=1n
 .param band0_level={band-2*floor(band/2)} band1_level={floor(band/2)}
 .param vdd_offset=0 vdd_step=0 t_vdd=1u
+.param vdd_ramp=0 t_ramp=10n
+.param r_enable=1k r_enable_tie=1e12
 
 * supplies through the package and grid resistance
-vsupply  vdd_source  0 PWL(0 {vdd+vdd_offset} {t_vdd} {vdd+vdd_offset} {t_vdd+1n} {vdd+vdd_offset+vdd_step})
+* vdd_ramp=1 ramps the supply up from 0 V over t_ramp
+vsupply  vdd_source  0 PWL(0 {(1-vdd_ramp)*(vdd+vdd_offset)} {t_ramp} {vdd+vdd_offset} {t_vdd} {vdd+vdd_offset} {t_vdd+1n} {vdd+vdd_offset+vdd_step})
 rsupply  vdd_source  vdd  0.5
 vlogic   vddd_source 0 {vddd}
 rlogic   vddd_source vddd 0.5
@@ -30,7 +33,9 @@ rband0   band0_source band0 1k
 vband1   band1_source 0 {band1_level*vdd}
 rband1   band1_source band1 1k
 venable  enable_source 0 PWL(0 {enable_start*vdd} {t_enable} {enable_start*vdd} {t_enable+100p} {vdd})
-renable  enable_source en 1k
+renable  enable_source en {r_enable}
+* en tied to the supply for the ramp runs, open otherwise
+rtie     vdd en {r_enable_tie}
 vrefclk  refclk_source 0 0
 rrefclk  refclk_source ref_clk 1k
 vtesten  testen_source 0 0

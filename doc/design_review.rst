@@ -114,6 +114,94 @@ severity, the fix or the reason for none, and the run that covers it.
      - postar_replica drives a ready output once its output has settled to
        vref, and postar_kick releases on ready, latched until en falls.
      - startup bench (release time and vbn at release), every corner
+   * - R10
+     - With en high the macro has a second DC state with vbp near vdd and
+       the ring stopped (slow_cold, fast_cold, typical in band 0 at 0.6 V),
+       because the amplifier tail on vbn carries almost nothing at the
+       bottom of the vbn range.
+     - serious
+     - Amplifier tail from the iref diode. Tried and found to regulate at
+       every corner, but not in the design yet, because the start from en
+       was lost with it (design notes, corner-closing trials).
+     - tuning at every corner, mismatch sets at slow_cold (pending list)
+   * - R11
+     - A 10 ns vdd ramp with en tied high raised ready at 11 ns with vbp
+       near vdd, and the ring ran only about 90 ns after the ramp.
+     - serious
+     - Ready from the nodes (R16) and a vbp preset (R19). Not in the
+       design yet.
+     - ramp_start, a row of the project's own, every corner
+   * - R12
+     - The swing follows vctrl, 207 mV at 0.3 V to 315 mV at 0.8 V at
+       typical, because the vbp part of each load runs near saturation at
+       the low level.
+     - serious, binding
+     - A fixed triode load part on vbf reached 239 mV at typical. A replica
+       tail below a quarter of the ring tail reached 326 to 410 mV at
+       typical and the hot corners. Neither is in the design yet (design
+       notes, corner-closing trials).
+     - tuning (swing_mv), every corner
+   * - R13
+     - Pushing of 287 MHz/V at typical, 431 at slow_hot and 225 at
+       fast_hot, from 33 %/V in the V-to-I, 7 %/V in Vsw and 5 %/V in iref.
+     - serious, binding
+     - Folded, cascoded V-to-I, which gave 177 MHz/V at typical. Not in
+       the design yet. The reference needs its own redesign.
+     - pushing, every corner
+   * - R14
+     - Start-up of 62.8 ns at slow_hot; at fast_hot the kick let go 64 ns
+       after en.
+     - binding
+     - R11, R16 and R19. Not in the design yet.
+     - startup, every corner
+   * - R15
+     - The startup deck's .ic on ring0 also applied to its en runs.
+     - minor
+     - The reference runs are unbalanced by a bench current into ring0
+       that is zero in the en runs, so the en runs start with every cell
+       exactly equal. The waveform reductions share one min and max scan.
+     - startup deck, reduction tests
+   * - R16
+     - Ready is true in the all-off state, where vref, the replica output
+       and vdd are equal.
+     - serious
+     - Ready from vref and the replica output below an rppd divider tap and
+       inside a two-sided window, biased from iref. Tried, not in the
+       design yet.
+     - startup (ready against iref, release time), every corner
+   * - R17
+     - A fixed load part with its gate at vss pushes the frequency by up to
+       24 %/V.
+     - serious
+     - The fixed part's gate on vbf, a PMOS diode on iref bypassed to vdd.
+       Tried with R12, not in the design yet.
+     - pushing, every corner
+   * - R18
+     - The power budget no longer closes once the swing is raised.
+     - serious
+     - A delay cell scaled to 0.625 gave 4.88 mW at 903 MHz with the
+       deeper swing. Not in the design yet.
+     - power, typical
+   * - R19
+     - The amplifier alone cannot slew vbp at 0.1 V/ns.
+     - serious
+     - A preset against a saturated-load estimate missed the settled vbp
+       by up to 70 mV across the corners. Not in the design yet.
+     - startup, ramp_start
+   * - R20
+     - A cascode stacked on the V-to-I input runs out of headroom above
+       about 0.6 V of control at slow_cold.
+     - serious
+     - Folded input under a PMOS cascode near vdd. Tried with R13.
+     - pushing at slow_cold
+   * - R21
+     - A band switch while running moved vbp from 0.31 V to 0.44 V by
+       charge sharing, and the ring took over 100 ns to recover.
+     - moderate
+     - Band segments switched at their drains kept vbp within 8 mV and
+       settled in 1.1 ns at typical. Not in the design yet, because the
+       first-cut start-up aid presets vbp for the old load.
+     - band_switch, a row of the project's own, typical and slow_cold
 
 2. Checked and found sound
 ==========================

@@ -217,23 +217,17 @@ proc measure_startup {folder} {
     set supply [environment SIGNOFF_VDD]
     set worst 0.0
     foreach run {low high} {
-        set reference [wave::read [file join $folder startup_${run}_reference.txt]]
-        lassign [ring_segment $reference 15e-9 30e-9] settled
+        set settled [reference_frequency $folder startup_${run}_reference.txt]
         figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
 
         set columns [wave::read [file join $folder startup_$run.txt]]
         set times [wave::column $columns time]
-        set outputs [ring_columns $columns xtop.ring]
-        set enable [lindex [wave::crossings $times [wave::column $columns v(en)] [expr {$supply / 2.0}] rise] 0]
+        set enable [first_rise $times [wave::column $columns v(en)] [expr {$supply / 2.0}]]
         if {$enable eq ""} {
             error "measure: en never rises in startup_$run.txt"
         }
 
-        set time {}
-        if {$settled > 0} {
-            set time [wave::settle_time $times $outputs $enable 60e-9 70e-9 [expr {1.0 / $settled}]]
-        }
-        set time [expr {$time eq "" ? 9999.0 : $time * 1e9}]
+        set time [full_swing_time $columns $settled $enable 60e-9 70e-9]
         figure time_${run}_ns $time
         set worst [expr {max($worst, $time)}]
 
@@ -241,15 +235,128 @@ proc measure_startup {folder} {
         figure freq_${run}_mhz [expr {$frequency / 1e6}]
         figure swing_${run}_mv [expr {$swing * 1e3}]
 
-        set ready [lindex [wave::crossings $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}] rise $enable] 0]
-        if {$ready eq ""} {
-            figure release_${run}_ns 9999
-        } else {
-            figure release_${run}_ns [expr {($ready - $enable) * 1e9}]
-            figure vbn_at_release_${run}_v [wave::value_at $times [wave::column $columns v(xtop.vbn)] $ready]
+        ready_figures $columns $run $enable $supply 60e-9 70e-9
+        figure vbn_settled_${run}_ns [settled_time $columns v(xtop.vbn) $enable 60e-9 70e-9]
+    }
+    figure time_ns $worst
+}
+
+# ----------------------------------------------------------------------------
+# ramp_start
+# ----------------------------------------------------------------------------
+
+# The start is the supply pin reaching 1.08 V, or 1 mV below the corner's
+# supply where that is 1.08 V, because a ramp to exactly 1.08 V need not
+# cross it. The figure is the later of the two runs.
+proc measure_ramp_start {folder} {
+    set supply [environment SIGNOFF_VDD]
+    set level [expr {min(1.08, $supply - 1e-3)}]
+    set worst 0.0
+    foreach run {low high} {
+        set settled [reference_frequency $folder ramp_${run}_reference.txt]
+        figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
+
+        set columns [wave::read [file join $folder ramp_$run.txt]]
+        set times [wave::column $columns time]
+        set start [first_rise $times [wave::column $columns v(vdd_source)] $level]
+        if {$start eq ""} {
+            error "measure: the supply never reaches $level V in ramp_$run.txt"
+        }
+
+        set time [full_swing_time $columns $settled $start 70e-9 80e-9]
+        figure time_${run}_ns $time
+        set worst [expr {max($worst, $time)}]
+
+        figure vbn_settled_${run}_ns [settled_time $columns v(xtop.vbn) $start 70e-9 80e-9]
+        set ready [first_rise $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}]]
+        figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $start) * 1e9}]
+        if {$ready ne ""} {
+            set vbp [wave::column $columns v(xtop.xcore.vbp)]
+            set final [sample_mean $times $vbp 70e-9 80e-9]
+            figure vbp_error_at_ready_${run}_mv [expr {1e3 * ([wave::value_at $times $vbp $ready] - $final)}]
         }
     }
     figure time_ns $worst
+}
+
+# ----------------------------------------------------------------------------
+# start-up helpers
+# ----------------------------------------------------------------------------
+
+# Mean of the samples whose time lies in [from, to]
+proc sample_mean {times values from to} {
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "measure: no sample between $from and $to"
+    }
+    return [expr {$sum / $count}]
+}
+
+# Time in ns from start after which a bias node stays within 5 % of its
+# mean over [from, to]
+proc settled_time {columns name start from to} {
+    set times [wave::column $columns time]
+    set values [wave::column $columns $name]
+    set final [sample_mean $times $values $from $to]
+    set last $start
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $to && abs($value - $final) > 0.05 * abs($final)} {
+            set last $time
+        }
+    }
+    return [expr {($last - $start) * 1e9}]
+}
+
+proc first_rise {times values level} {
+    return [lindex [wave::crossings $times $values $level rise] 0]
+}
+
+# Frequency of a reference run, 0 when its ring did not run
+proc reference_frequency {folder name} {
+    set reference [wave::read [file join $folder $name]]
+    lassign [ring_segment $reference 15e-9 30e-9] settled
+    return $settled
+}
+
+# Time in ns from start to full swing, 9999 when the ring never settles
+proc full_swing_time {columns settled start from to} {
+    set times [wave::column $columns time]
+    set time {}
+    if {$settled > 0} {
+        set time [wave::settle_time $times [ring_columns $columns xtop.ring] $start $from $to [expr {1.0 / $settled}]]
+    }
+    return [expr {$time eq "" ? 9999.0 : $time * 1e9}]
+}
+
+# Ready and kick release against en, with the bias and vbp where ready
+# rises. vdd - vref is iref times Rsw, so its ratio to the settled value is
+# that of iref.
+proc ready_figures {columns run enable supply from to} {
+    set times [wave::column $columns time]
+    set ready [first_rise $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}]]
+    set release [first_rise $times [wave::column $columns v(xtop.xcore.xring.xkick.released)] [expr {$supply / 2.0}]]
+    figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $enable) * 1e9}]
+    figure release_${run}_ns [expr {$release eq "" ? 9999.0 : ($release - $enable) * 1e9}]
+    if {$ready eq ""} {
+        figure iref_at_ready_${run} 9999
+        return
+    }
+    set swing [wave::difference [wave::column $columns v(vdd)] [wave::column $columns v(xtop.vref)]]
+    set final [sample_mean $times $swing $from $to]
+    if {$final <= 0} {
+        error "measure: vdd - vref settles at $final V in the $run run"
+    }
+    figure iref_at_ready_${run} [expr {[wave::value_at $times $swing $ready] / $final}]
+    set vbp [wave::column $columns v(xtop.xcore.vbp)]
+    figure vbp_error_at_ready_${run}_mv [expr {1e3 * ([wave::value_at $times $vbp $ready] - [sample_mean $times $vbp $from $to])}]
+    figure vbn_at_ready_${run}_v [wave::value_at $times [wave::column $columns v(xtop.vbn)] $ready]
 }
 
 # ----------------------------------------------------------------------------

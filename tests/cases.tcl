@@ -278,19 +278,30 @@ case settle_wrong_frequency {
     check {[wave::settle_time $t $slow 1e-9 60e-9 70e-9 2.5e-9] ne ""} "a ring at its reference did not settle"
 }
 
-# Start-up files for one run: growing ring, ready at release, en at 2 ns
-proc startup_files {folder run tau release} {
+# Start-up files for one run: growing ring from 2 ns, en at 2 ns, ready at
+# ready_at and the kick released 0.5 ns later. vdd - vref rises linearly to
+# 0.45 V at 22 ns, and vbp steps from 0.43 V to 0.40 V at 1 ns after ready.
+proc startup_files {folder run tau ready_at} {
     set t [times 70e-9 10e-12]
     set outputs [growing_ring $t 2e-9 $tau]
     set ready {}
+    set released {}
     set vbn {}
+    set vbp {}
+    set vref {}
+    set vdd {}
     set enable {}
     foreach time $t {
-        lappend ready [expr {$time < $release ? 0.0 : 1.2}]
+        lappend ready [expr {$time < $ready_at ? 0.0 : 1.2}]
+        lappend released [expr {$time < $ready_at + 0.5e-9 ? 0.0 : 1.2}]
         lappend vbn [expr {0.5 * (1.0 - exp(-$time / 3e-9))}]
+        lappend vbp [expr {$time < $ready_at + 1e-9 ? 0.43 : 0.40}]
+        lappend vref [expr {1.2 - 0.45 * min(1.0, max(0.0, ($time - 2e-9) / 20e-9))}]
+        lappend vdd 1.2
         lappend enable [expr {$time < 2e-9 ? 0.0 : 1.2}]
     }
-    write_wave [file join $folder startup_$run.txt] [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.vbn) v(en)] [concat [list $t] $outputs [list $ready $vbn $enable]]
+    set names [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)]
+    write_wave [file join $folder startup_$run.txt] $names [concat [list $t] $outputs [list $ready $released $vbn $vbp $vref $vdd $enable]]
     set t [times 30e-9 10e-12]
     write_wave [file join $folder startup_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
 }
@@ -298,15 +309,128 @@ proc startup_files {folder run tau release} {
 case startup_worst_run {
     foreach {low high} {3e-9 6e-9 6e-9 3e-9} {
         set folder [scratch]
-        startup_files $folder low $low 10e-9
-        startup_files $folder high $high 12e-9
+        startup_files $folder low $low 12e-9
+        startup_files $folder high $high 7e-9
+        log_file $folder {1.0}
         set ::env(SIGNOFF_VDD) 1.2
         set result [figures {measure_startup $folder}]
         set expected [expr {1e9 * 6e-9 * log(10.0)}]
         check {abs([dict get $result time_ns] - $expected) < 1.5} "start-up [dict get $result time_ns] ns, expected about $expected"
-        check {[near [dict get $result release_low_ns] 8.0 0.05]} "release [dict get $result release_low_ns]"
-        check {[near [dict get $result vbn_at_release_high_v] [expr {0.5 * (1 - exp(-4.0))}] 1e-3]} "vbn at release [dict get $result vbn_at_release_high_v]"
+        check {[near [dict get $result ready_low_ns] 10.0 0.05]} "ready [dict get $result ready_low_ns]"
+        check {[near [dict get $result release_low_ns] 10.5 0.05]} "release [dict get $result release_low_ns]"
+        check {[near [dict get $result iref_at_ready_low] 0.5 0.01]} "iref at ready [dict get $result iref_at_ready_low]"
+        check {[near [dict get $result iref_at_ready_high] 0.25 0.01]} "iref at ready [dict get $result iref_at_ready_high]"
+        check {[near [dict get $result vbp_error_at_ready_high_mv] 30.0 0.5]} "vbp error [dict get $result vbp_error_at_ready_high_mv]"
+        check {[near [dict get $result vbn_at_ready_high_v] [expr {0.5 * (1 - exp(-7.0 / 3.0))}] 1e-3]} "vbn at ready [dict get $result vbn_at_ready_high_v]"
+        check {[near [dict get $result vbn_settled_low_ns] [expr {3.0 * log(20.0) - 2.0}] 0.02]} "vbn settled [dict get $result vbn_settled_low_ns]"
     }
+}
+
+case startup_never_ready {
+    set folder [scratch]
+    startup_files $folder low 3e-9 99e-9
+    startup_files $folder high 3e-9 7e-9
+    set ::env(SIGNOFF_VDD) 1.2
+    set result [figures {measure_startup $folder}]
+    check {[dict get $result ready_low_ns] == 9999 && [dict get $result release_low_ns] == 9999} "ready [dict get $result ready_low_ns], release [dict get $result release_low_ns]"
+    check {[dict get $result iref_at_ready_low] == 9999} "iref at ready [dict get $result iref_at_ready_low]"
+}
+
+case startup_flat_ring {
+    set folder [scratch]
+    startup_files $folder low 3e-9 7e-9
+    startup_files $folder high 3e-9 7e-9
+    set columns [wave::read [file join $folder startup_high.txt]]
+    set t [wave::column $columns time]
+    set names [dict keys $columns]
+    set data [list $t]
+    foreach name [lrange $names 1 end] {
+        lappend data [expr {[string match v(xtop.ring*) $name] ? [lrepeat [llength $t] 1.1] : [dict get $columns $name]}]
+    }
+    write_wave [file join $folder startup_high.txt] $names $data
+    set ::env(SIGNOFF_VDD) 1.2
+    set result [figures {measure_startup $folder}]
+    check {[dict get $result time_high_ns] == 9999 && [dict get $result time_ns] == 9999} "a flat ring gave [dict get $result time_ns]"
+}
+
+case startup_bad_input {
+    set folder [scratch]
+    startup_files $folder low 3e-9 7e-9
+    startup_files $folder high 3e-9 7e-9
+    set ::env(SIGNOFF_VDD) 1.2
+    set handle [open [file join $folder startup_high.txt] a]
+    puts $handle "7.1e-08 1 1 1 1 1 1 1 nan 1 1 1 1 1 1 1"
+    close $handle
+    fails {measure_startup $folder} "*'nan' is not a number"
+    startup_files $folder high 3e-9 7e-9
+    file delete [file join $folder startup_low_reference.txt]
+    fails {measure_startup $folder} "wave: no file*"
+    startup_files $folder low 3e-9 7e-9
+    set columns [wave::read [file join $folder startup_low.txt]]
+    write_wave [file join $folder startup_low.txt] [lrange [dict keys $columns] 0 8] [lrange [dict values $columns] 0 8]
+    fails {measure_startup $folder} "wave: no column v(en)*"
+}
+
+# Ramp files for one run: the supply pin ramps from 0 to supply over 10 ns,
+# the ring grows from the moment it reaches 1.08 V (or supply - 1 mV), ready
+# rises 5 ns after that moment, and vbp sits 12 mV above its final value
+# until 1 ns after ready.
+proc ramp_files {folder run tau supply} {
+    set t [times 80e-9 10e-12]
+    set start [expr {10e-9 * min(1.08, $supply - 1e-3) / $supply}]
+    set outputs [growing_ring $t $start $tau]
+    set source {}
+    set ready {}
+    set vbp {}
+    set vbn {}
+    set enable {}
+    foreach time $t {
+        lappend vbn [expr {$time < $start + 8e-9 ? 0.1 : 0.5}]
+        lappend source [expr {$supply * min(1.0, $time / 10e-9)}]
+        lappend ready [expr {$time < $start + 5e-9 ? 0.0 : $supply}]
+        lappend vbp [expr {$time < $start + 6e-9 ? 0.412 : 0.400}]
+        lappend enable [expr {$supply * min(1.0, $time / 10e-9)}]
+    }
+    set names [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.xcore.vbp) v(xtop.vbn) v(vdd_source) v(en)]
+    write_wave [file join $folder ramp_$run.txt] $names [concat [list $t] $outputs [list $ready $vbp $vbn $source $enable]]
+    set t [times 30e-9 10e-12]
+    write_wave [file join $folder ramp_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
+}
+
+case ramp_worst_run {
+    foreach supply {1.2 1.08} {
+        foreach {low high} {3e-9 6e-9 6e-9 3e-9} {
+            set folder [scratch]
+            ramp_files $folder low $low $supply
+            ramp_files $folder high $high $supply
+            set ::env(SIGNOFF_VDD) $supply
+            set result [figures {measure_ramp_start $folder}]
+            set expected [expr {1e9 * 6e-9 * log(10.0)}]
+            check {abs([dict get $result time_ns] - $expected) < 1.5} "ramp start [dict get $result time_ns] ns at $supply V, expected about $expected"
+            check {[near [dict get $result ready_low_ns] 5.0 0.05]} "ready [dict get $result ready_low_ns] at $supply V"
+            check {[near [dict get $result vbp_error_at_ready_high_mv] 12.0 0.5]} "vbp error [dict get $result vbp_error_at_ready_high_mv]"
+            check {[near [dict get $result vbn_settled_low_ns] 8.0 0.02]} "vbn settled [dict get $result vbn_settled_low_ns]"
+        }
+    }
+}
+
+case ramp_bad_input {
+    set folder [scratch]
+    ramp_files $folder low 3e-9 1.05
+    ramp_files $folder high 3e-9 1.2
+    set ::env(SIGNOFF_VDD) 1.2
+    fails {measure_ramp_start $folder} "*never reaches 1.08 V*"
+    ramp_files $folder low 3e-9 1.2
+    set ::env(SIGNOFF_VDD) 1.2
+    set columns [wave::read [file join $folder ramp_low.txt]]
+    set names [lreplace [dict keys $columns] 12 12 v(vdd)]
+    write_wave [file join $folder ramp_low.txt] $names [dict values $columns]
+    fails {measure_ramp_start $folder} "wave: no column v(vdd_source)*"
+    ramp_files $folder low 3e-9 1.2
+    set handle [open [file join $folder ramp_high.txt] a]
+    puts $handle "8.1e-08 1 1 1 1 1 1 1 1 1 1.2"
+    close $handle
+    fails {measure_ramp_start $folder} "*has 11 values, not 14"
 }
 
 proc pnoise_files {folder kvco noise gain gm tail devices} {

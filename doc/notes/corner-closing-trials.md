@@ -1,0 +1,63 @@
+# Corner-closing trials not taken into the design
+
+Five changes were built and run together on the schematic in a working copy
+of the macro, to remove the second DC state with en high, raise the swing,
+cut the supply pushing and switch bands without upsetting vbp. Each did what
+it was built for at typical. The merged circuit lost the start from en at
+other corners, so main_corners (met by the design as it stands) missed at
+slow_cold, slow_hot and fast_hot, and replica_stability printed no margin at
+slow_hot in band 3. None of the changes is in the design yet. This note keeps
+their figures for the next attempt. Every figure is from the signoff benches
+on the schematic unless marked as a hand run.
+
+## 1 Changes and what they gave
+
+The table lists each change with its effect.
+
+| Change | Figure seen | Bench, corner |
+|---|---|---|
+| V-to-I input folded under a PMOS cascode near vdd, every control-current leg cascoded on a vdd-referred gate, band legs switched at the cascode gates, mirrors of L = 1 um | pushing 287 to 177 MHz/V (typical) and 431 to 248 MHz/V (slow_hot) with the ring as drawn; V-to-I current 6.2 %/V at typical and 13 to 17 %/V at the slow corners; cascode margin at 0.8 V +0.13 V at slow_cold, -0.05 V at slow_hot | pushing, supply_sense |
+| Replica amplifier tail taken from one finger of the iref diode | the replica_loop operating point regulates at every corner (error under 20 mV in band 0) | replica_loop |
+| Fixed triode part on each load segment, gate on vbf (a PMOS diode on iref, bypassed to vdd) | swing 207 to 239 mV at typical; no share reached 300 mV at slow_cold or fast_cold, even one that left vbp no range | tuning |
+| Replica tail at 0.85 to 0.9 of a quarter of the ring tail, so that a fully steered ring output lies below vref | swing 326 mV (0.9) and 391 mV (0.85) at typical, 382 mV at slow_hot and 410 mV at fast_hot (0.875) | tuning |
+| Band segments switched at their drains, gates always on vbp | vbp moves 6 to 8 mV on a band change, and the frequency settles within 1.1 ns at typical and 2.1 ns at slow_cold | band_switch |
+| Delay cell scaled to 0.625 at the same density, with the V-to-I offset raised | 4.88 mW at 903 MHz at typical with the deeper swing (ring 1.99 mA, converters 1.41 mA, V-to-I 0.39 mA) | power |
+| Start-up aid in a leaf of its own: ready from vref and the replica output against an rppd divider tap and a two-sided window of about 18 mV, held 3 ns; vbp preset by a comparator against a saturated-load estimate, a clamp, and a weak amplifier on the replica output | ready false in the all-off state; main_typical 726 to 779 MHz at typical | top |
+
+## 2 Why the merged circuit was not taken
+
+The start-up aid presets vbp to an estimate that misses the settled vbp by
+about +50 mV at slow_cold and -70 mV at fast_hot. Above the settled value the
+preset's comparator holds vbp at the estimate against the replica amplifier,
+and below it the amplifier alone closes the gap at 1 to 5 mV/ns. In both
+cases the replica output stays outside the ready window, the kick keeps the
+ring held, and the top bench found no ring at slow_cold, fast_hot (both runs)
+and slow_hot (band 3). A one-shot preset, latched off once vbp first passes
+the estimate, let band 3 start at slow_cold (1312 MHz, 8 phases), but the
+latch was set by the comparator before its bias was up at fast_hot. The
+deeper swing of the narrow replica tail moves the estimate further off, and
+at fast_cold and fast_hot it leaves a DC state with ready low.
+
+The vbn node also settles late: 33 to 43 ns after en at typical and up to
+46 ns at slow_cold, because about 3 pF of ring-tail gate (tails of L = 1 um)
+charges from the band 0 current alone. The start-up budget gives it 15 ns.
+
+The folded V-to-I alone, with the ring as drawn (a vbn diode of 8 um x
+0.5 um in two fingers), lost the start from en at typical in band 1 at
+0.55 V (top bench run a, no ring), and drain-switched band segments alone
+lost it there too, because the first-cut aid in the replica presets vbp for
+the old load.
+
+## 3 Next attempt
+
+The preset must land within the ready window at every corner. Two ways were
+not tried: take the estimate from a copy of the replica's own loads at the
+replica's own current density (fixed parts and drain switches included), or
+drop the fast preset and give the replica amplifier a slew-only boost (a
+degenerated input pair with a larger tail while ready is low), whose phase
+margin has room at every corner but slow_cold in band 0 (56 degrees with
+the amplifier as it was). vbn needs a start helper that drives every leg and
+the diode in their own ratio until the offset filter has settled. The
+reference still moves iref by 5 %/V at typical and 20 %/V at slow_hot and
+puts Vsw at 0.545 V at slow_hot, above its window, which leaves the replica
+without range in band 3 there.
