@@ -217,15 +217,7 @@ proc measure_startup {folder} {
     set supply [environment SIGNOFF_VDD]
     set worst 0.0
     foreach run {low high} {
-        set settled [reference_frequency $folder startup_${run}_reference.txt]
-        figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
-
-        set columns [wave::read [file join $folder startup_$run.txt]]
-        set times [wave::column $columns time]
-        set enable [first_rise $times [wave::column $columns v(en)] [expr {$supply / 2.0}]]
-        if {$enable eq ""} {
-            error "measure: en never rises in startup_$run.txt"
-        }
+        lassign [start_run $folder startup $run v(en) [expr {$supply / 2.0}] "en never rises"] settled columns enable
 
         set time [full_swing_time $columns $settled $enable 60e-9 70e-9]
         figure time_${run}_ns $time
@@ -253,15 +245,8 @@ proc measure_ramp_start {folder} {
     set level [expr {min(1.08, $supply - 1e-3)}]
     set worst 0.0
     foreach run {low high} {
-        set settled [reference_frequency $folder ramp_${run}_reference.txt]
-        figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
-
-        set columns [wave::read [file join $folder ramp_$run.txt]]
+        lassign [start_run $folder ramp $run v(vdd_source) $level "the supply never reaches $level V"] settled columns start
         set times [wave::column $columns time]
-        set start [first_rise $times [wave::column $columns v(vdd_source)] $level]
-        if {$start eq ""} {
-            error "measure: the supply never reaches $level V in ramp_$run.txt"
-        }
 
         set time [full_swing_time $columns $settled $start 70e-9 80e-9]
         figure time_${run}_ns $time
@@ -312,6 +297,20 @@ proc settled_time {columns name start from to} {
         }
     }
     return [expr {($last - $start) * 1e9}]
+}
+
+# Reference frequency, waveforms and start time of one start-up run. The
+# start is the first rise of signal through level, and a run without one
+# fails with the words given.
+proc start_run {folder prefix run signal level missing} {
+    set settled [reference_frequency $folder ${prefix}_${run}_reference.txt]
+    figure freq_${run}_reference_mhz [expr {$settled / 1e6}]
+    set columns [wave::read [file join $folder ${prefix}_$run.txt]]
+    set start [first_rise [wave::column $columns time] [wave::column $columns $signal] $level]
+    if {$start eq ""} {
+        error "measure: $missing in ${prefix}_$run.txt"
+    }
+    return [list $settled $columns $start]
 }
 
 proc first_rise {times values level} {
