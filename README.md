@@ -8,7 +8,9 @@ band offset and a 2-bit band select turns the 0.3 to 0.8 V control into the
 tail current, and eight CML-to-CMOS converters drive the PLL. A one-pin test
 mode will count phase 0 against a 20 MHz reference for production test.
 
-The analog blocks exist as first-cut transistor schematics. The test logic,
+The analog blocks exist as first-cut transistor schematics. They do not yet
+hold every row over the specification's ranges, and the trials made towards
+that are kept in the design notes (corner-closing trials). The test logic,
 the real-number model and the drawn core are not built yet, and stand in
 signoff/pending.
 
@@ -40,9 +42,9 @@ Every figure below comes from the schematic (no layout exists yet), with the
 estimated wire loads of the SPICE levels. Each was printed by the CI run of
 `signoff run signoff/postar.toml` named in the table, at the corner given.
 
-The run is `.ci/run` on a clean clone of commit 138ee3a (21 minutes on 8
-cores). Rows are those of the specification; "open" rows stand in
-signoff/pending with their reasons.
+The run is `.ci/run` on a clean clone of commit c372bcb (22 minutes on 8
+cores). Rows are those of the specification, then the project's own rows;
+"open" rows stand in signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,22 +53,31 @@ signoff/pending with their reasons.
 | tuning_range, margin (MHz) | at least 0 | 106.4 | no value | 62.1 | no value | 39.0 | open |
 | swing (mV) | at least 300 | 206.9 | no value | 230.9 | no value | 256.2 | open |
 | pushing at 800 MHz (MHz/V) | at most 80 | 287.0 | no value | 430.9 | no value | 224.5 | open |
-| startup (ns) | at most 50 | 49.9 | no value | 62.8 | no value | no value | open |
+| startup (ns) | at most 50 | 58.7 | no value | no value | 48.7 | no value | open |
 | power at 900 MHz (mW) | at most 6 | 5.79 | | | | | met |
 | replica_stability, phase margin (deg) | at least 45 | 64.2 | 63.1 | 71.3 | 54.3 | 59.8 | met |
 | bias_startup, current ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
 | mismatch_800, 30 samples (MHz) | at least 0 | | no value | | | | open |
 | phase_error_1 to _8, 30 samples (deg) | at most 1 | | no value | | | | open |
 | phase_noise, estimate at band 1, 0.55 V (dBc/Hz, stretch) | at most -92 | -79.0 | no value | -78.8 | -79.8 | -79.8 | stretch |
+| ramp_start, from a 10 ns vdd ramp with en tied high (ns, own row) | at most 50 | no value | no value | no value | no value | no value | open |
+| band_switch, band 1 to band 2 at 0.55 V while running (ns, own row) | at most 50 | no value | no value | | | | open |
 
 "no value" means the ring did not run in that deck at that corner (9999 or
 -9999 printed, or no figure). At slow_cold and fast_cold the decks that
 start from an operating point with en high find the V-to-I and the replica
 in a DC state that the start-up from en never reaches, with vbp near vdd
 (design notes, cold operating point). The startup deck's own settled
-reference run starts from that state too. At fast_hot, band 0 at 0.3 V, the
-kick is released only 64 ns after en. The rows of the model, the test logic
-and its flow have no bench yet.
+reference runs start from that state too. The startup en runs start with
+every cell at exactly equal outputs, and in band 0 the ring has not reached
+full swing within 70 ns at slow_hot and fast_hot. On the supply ramp the
+first-cut ready rises before vdd reaches 1.08 V, with vbp far from its
+settled value. A band change moves vbp by 154 mV at typical by charge
+sharing, and the ring does not settle within the run. The rows of the
+model, the test logic and its flow have no bench yet.
+
+The shortest bench of each block was also run at the crossings of the
+ranges (Postar benches at the crossings, section 2).
 
 The frequency, swing and tuning curves of every band at typical are in the
 datasheet, section 5.
@@ -109,8 +120,8 @@ a clean clone. `make plots` remakes the datasheet curves.
 ## 5 CPU time
 
 Every bench prints its own ngspice analysis time as cpu_s. In the CI run
-above the benches took 8,197 s of analysis time in all (phase 3,078 s,
-cover800 2,160 s, tuning 752 s, startup 728 s, pushing 680 s, top 660 s,
-the rest 140 s), about 17 minutes on 8 cores against the 30-minute aim for
-the whole of CI, and .ci/run took 21 minutes. The curves deck is not run by
-CI, since no row uses it.
+above the benches took 9,027 s of analysis time in all (phase 2,799 s,
+cover800 2,200 s, tuning 1,119 s, startup 754 s, pushing 674 s, top 670 s,
+ramp_start 474 s, band_switch 182 s, the rest 155 s), about 19 minutes on 8
+cores, and .ci/run took 22 minutes. The curves deck is not run by CI, since
+no row uses it, and `make crossings` runs outside CI.

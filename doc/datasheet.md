@@ -50,7 +50,7 @@ The table gives the figures of the CI sign-off run named in the README, at
 each corner, against the specification's limits.
 
 All figures come from the schematic, in the CI run named in the README
-(`.ci/run` on commit 138ee3a). A row marked open is not met yet.
+(`.ci/run` on commit c372bcb). A row marked open is not met yet.
 
 | Parameter | Condition | Limit | typical | Worst corner | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,9 @@ All figures come from the schematic, in the CI run named in the README
 | Tuning ratio f(0.8 V)/f(0.3 V) | band 0 | | 1.76 | 1.57 at fast_hot | |
 | Ring swing | every output | at least 300 mV | 207 mV | | open |
 | Supply pushing | 800 MHz | at most 80 MHz/V | 287 MHz/V | 431 MHz/V at slow_hot | open |
-| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | 49.9 ns | 62.8 ns at slow_hot | open |
+| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | 58.7 ns | none at slow_cold, slow_hot and fast_hot | open |
+| Start-up from a 10 ns supply ramp | en tied to vdd through 10 kohm | at most 50 ns | none | none at every corner | open |
+| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | none | none at slow_cold | open |
 | Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.79 mW | | met |
 | Replica loop phase margin | both ends of the current | at least 45 deg | 64.2 deg | 54.3 deg at fast_cold | met |
 | Reference after a supply ramp | over forced-on | at least 0.95 | 1.00 | 1.00 | met |
