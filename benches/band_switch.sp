@@ -3,52 +3,9 @@ Postar band_switch: band 1 to band 2 while the ring runs
 * band_switch.sp  band change while running, vbp upset and settling
 * ============================================================================
 
-.include ../spice/postar_top.spice
-.include ../spice/postar_core.spice
-.include ../spice/postar_ring.spice
-
-.param vddd=1.2
-.param vctrl_level=0.55
-.param t_switch=95n t_edge=200p
-.csparam t_switch_c={t_switch}
-
-* ----------------------------------------------------------------------------
-* Pins
-* ----------------------------------------------------------------------------
-* The sources and loads of macro.inc, except that band0 falls and band1
-* rises at t_switch, so that the macro steps from band 1 to band 2.
-
-vsupply  vdd_source  0 {vdd}
-rsupply  vdd_source  vdd  0.5
-vlogic   vddd_source 0 {vddd}
-rlogic   vddd_source vddd 0.5
-
-vcontrol vctrl_source 0 {vctrl_level}
-rcontrol vctrl_source vctrl 2k noisy=0
-ccontrol vctrl 0 1p
-
-vband0   band0_source 0 PWL(0 {vdd} {t_switch} {vdd} {t_switch+t_edge} 0)
-rband0   band0_source band0 1k
-vband1   band1_source 0 PWL(0 0 {t_switch} 0 {t_switch+t_edge} {vdd})
-rband1   band1_source band1 1k
-venable  enable_source 0 PWL(0 0 1n 0 1.1n {vdd})
-renable  enable_source en 1k
-vrefclk  refclk_source 0 0
-rrefclk  refclk_source ref_clk 1k
-vtesten  testen_source 0 0
-rtesten  testen_source test_en 1k
-
-xtop vdd vddd 0 vctrl band1 band0 en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ref_clk test_en test_out postar_top
-
-cload0 ph0 0 10f
-cload1 ph1 0 10f
-cload2 ph2 0 10f
-cload3 ph3 0 10f
-cload4 ph4 0 10f
-cload5 ph5 0 10f
-cload6 ph6 0 10f
-cload7 ph7 0 10f
-ctest  test_out 0 10f
+.include macro.inc
+.param t_band=95n
+.csparam t_switch_c={t_band}
 
 * en rises at 1 ns and the macro starts as from its pin, because the
 * operating point with en high is a 20 ns ramp from power-up, shorter than
@@ -56,7 +13,12 @@ ctest  test_out 0 10f
 
 .control
 set num_threads=1
-save v(xtop.ring0) v(xtop.ring4) v(xtop.xcore.vbp) v(band1)
+alterparam band=1
+alterparam band_next=2
+alterparam vctrl_start=0.55
+alterparam vctrl_end=0.55
+reset
+save v(xtop.ring0) v(xtop.ring4) v(xtop.xcore.vbp) v(band0) v(band1)
 tran 20p 150n
 rusage time
 
@@ -124,7 +86,7 @@ end
 * ----------------------------------------------------------------------------
 * Bias upset
 * ----------------------------------------------------------------------------
-* vbp carries ripple at twice the ring frequency, so each is averaged
+* vbp carries ripple at twice the ring frequency, so it is averaged
 * over 1 ns windows and compared with its average before the edge.
 
 meas tran vbp_before avg v(xtop.xcore.vbp) from=85n to=95n

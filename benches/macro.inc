@@ -11,6 +11,8 @@
 .param vctrl_start=0.55 vctrl_end=0.55 t_vctrl=1u
 .param band=1 enable_start=0 t_enable=1n
 .param band0_level={band-2*floor(band/2)} band1_level={floor(band/2)}
+.param band_next={band} t_band=1u t_band_edge=200p
+.param band0_next={band_next-2*floor(band_next/2)} band1_next={floor(band_next/2)}
 .param vdd_offset=0 vdd_step=0 t_vdd=1u
 .param vdd_ramp=0 t_ramp=10n
 .param r_enable=1k r_enable_tie=1e12
@@ -28,9 +30,10 @@ rcontrol vctrl_source vctrl 2k noisy=0
 ccontrol vctrl 0 1p
 
 * CMOS pin drivers
-vband0   band0_source 0 {band0_level*vdd}
+* band_next takes effect at t_band, for a band change while running
+vband0   band0_source 0 PWL(0 {band0_level*vdd} {t_band} {band0_level*vdd} {t_band+t_band_edge} {band0_next*vdd})
 rband0   band0_source band0 1k
-vband1   band1_source 0 {band1_level*vdd}
+vband1   band1_source 0 PWL(0 {band1_level*vdd} {t_band} {band1_level*vdd} {t_band+t_band_edge} {band1_next*vdd})
 rband1   band1_source band1 1k
 venable  enable_source 0 PWL(0 {enable_start*vdd} {t_enable} {enable_start*vdd} {t_enable+100p} {vdd})
 renable  enable_source en {r_enable}
