@@ -6,7 +6,8 @@ cut the supply pushing and switch bands without upsetting vbp. Each did what
 it was built for at typical. The merged circuit lost the start from en at
 other corners, so main_corners (met by the design as it stands) missed at
 slow_cold, slow_hot and fast_hot, and replica_stability printed no margin at
-slow_hot in band 3. None of the changes is in the design yet. This note keeps
+slow_cold and slow_hot, where the replica did not regulate in band 3 at
+0.8 V. None of the changes is in the design yet. This note keeps
 their figures for the next attempt. Every figure is from the signoff benches
 on the schematic unless marked as a hand run.
 
