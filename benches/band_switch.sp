@@ -12,7 +12,6 @@ Postar band_switch: band 1 to band 2 while the ring runs
 * the amplifier takes to slew vbp down at the cold corners.
 
 .control
-set num_threads=1
 alterparam band=1
 alterparam band_next=2
 alterparam vctrl_start=0.55

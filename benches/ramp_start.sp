@@ -14,7 +14,6 @@ Postar ramp_start: supply ramp with en tied high
 iunbalance xtop.ring0 0 PWL(0 0 100p {100u*unbalance} 1n {100u*unbalance} 1.1n 0)
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.xcore.vbp) v(xtop.vbn) v(vdd_source) v(en)

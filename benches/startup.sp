@@ -16,7 +16,6 @@ Postar startup: enable edge with every cell at equal outputs
 iunbalance xtop.ring0 0 PWL(0 0 100p {100u*unbalance} 1n {100u*unbalance} 1.1n 0)
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)

@@ -256,9 +256,7 @@ proc measure_ramp_start {folder} {
         set ready [first_rise $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}]]
         figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $start) * 1e9}]
         if {$ready ne ""} {
-            set vbp [wave::column $columns v(xtop.xcore.vbp)]
-            set final [sample_mean $times $vbp 70e-9 80e-9]
-            figure vbp_error_at_ready_${run}_mv [expr {1e3 * ([wave::value_at $times $vbp $ready] - $final)}]
+            figure vbp_error_at_ready_${run}_mv [vbp_error_mv $columns $ready 70e-9 80e-9]
         }
     }
     figure time_ns $worst
@@ -334,6 +332,13 @@ proc full_swing_time {columns settled start from to} {
     return [expr {$time eq "" ? 9999.0 : $time * 1e9}]
 }
 
+# vbp at a time against its mean over [from, to], in mV
+proc vbp_error_mv {columns at from to} {
+    set times [wave::column $columns time]
+    set vbp [wave::column $columns v(xtop.xcore.vbp)]
+    return [expr {1e3 * ([wave::value_at $times $vbp $at] - [sample_mean $times $vbp $from $to])}]
+}
+
 # Ready and kick release against en, with the bias and vbp where ready
 # rises. vdd - vref is iref times Rsw, so its ratio to the settled value is
 # that of iref.
@@ -353,8 +358,7 @@ proc ready_figures {columns run enable supply from to} {
         error "measure: vdd - vref settles at $final V in the $run run"
     }
     figure iref_at_ready_${run} [expr {[wave::value_at $times $swing $ready] / $final}]
-    set vbp [wave::column $columns v(xtop.xcore.vbp)]
-    figure vbp_error_at_ready_${run}_mv [expr {1e3 * ([wave::value_at $times $vbp $ready] - [sample_mean $times $vbp $from $to])}]
+    figure vbp_error_at_ready_${run}_mv [vbp_error_mv $columns $ready $from $to]
     figure vbn_at_ready_${run}_v [wave::value_at $times [wave::column $columns v(xtop.vbn)] $ready]
 }
 
