@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# run.tcl  tests of the waveform reductions
+# run.tcl  tests of the reductions and layout rules
 # ============================================================================
 # Every case runs. A failing case named in known_misses is reported as a
 # listed miss and does not fail the run; any other failure does.
@@ -134,6 +134,7 @@ proc scratch {} {
 set scratchCount 0
 
 source [file join $here cases.tcl]
+source [file join $here layout_rules.tcl]
 
 # ----------------------------------------------------------------------------
 # Run
