@@ -23,6 +23,7 @@ TIE_REACH_UM   = 20.0
 DISK_SIDES     = 128
 BISECTION_UM   = 0.005
 NO_TIE_UM      = 9999.0
+GRID_UM        = 20.0
 
 # rule, layer, wider than (um), run longer than (um), space at least (um)
 SPACING_RULES = [
@@ -154,10 +155,20 @@ def farthest(area, ties, low, high, step):
     return high, outside
 
 
+def corners(box):
+    return [db.Point(box.left, box.bottom), db.Point(box.right, box.bottom),
+            db.Point(box.left, box.top), db.Point(box.right, box.top)]
+
+
+# The farthest corner of an area from one vertex of a tie bounds the worst
+# distance from above, and only ties within that bound of the area can be
+# nearest. Each area is bisected against those ties alone, because booleans
+# against the reach of every tie in the core are slow. The bound is raised
+# by 0.1 % to clear the understatement of the polygon disk.
 def latchup(regions, dbu):
     nplus = (regions["Activ"] - regions["pSD"] - regions["nSD.block"] - regions["NWell"]).merged()
     pplus = regions["Activ"] & regions["pSD"]
-    ties = (pplus - regions["NWell"] - regions["PWell.block"]).merged().interacting(regions["Cont"])
+    ties = (pplus - regions["NWell"] - regions["PWell.block"]).merged().overlapping(regions["Cont"])
 
     limit = round(TIE_REACH_UM / dbu)
     step = max(1, round(BISECTION_UM / dbu))
@@ -177,13 +188,15 @@ def latchup(regions, dbu):
         worst, _ = farthest(nplus, ties, 0, limit, step)
         return worst * dbu, violations, nplus.count(), ties.count()
 
+    anchors = [next(polygon.each_point_hull()) for polygon in ties.each()]
     worst = 0
     for island in bad.each():
         area = db.Region(island)
-        high = 2 * limit
-        while not (area - reach(ties, high)).is_empty():
-            high *= 2
-        distance, outside = farthest(area, ties, limit, high, step)
+        box = island.bbox()
+        bound = min(max(corner.distance(anchor) for corner in corners(box)) for anchor in anchors)
+        high = math.ceil(bound * 1.001) + step
+        near = ties.interacting(db.Region(box.enlarged(high, high)))
+        distance, outside = farthest(area, near, limit, high, step)
         center = outside.bbox().center()
         violations.append((center.x * dbu, center.y * dbu, distance * dbu))
         worst = max(worst, distance)
@@ -204,12 +217,53 @@ def parallel_run(edge, other):
     return max(0.0, min(length, ends[1]) - max(0.0, ends[0]))
 
 
-def wide_run(pair, wide_edges):
+# Wide-line boundaries by the line they lie on, so that a Manhattan edge
+# is clipped to them without a boolean over the whole layer
+def boundary_index(wide):
+    lines = {}
+    slanted = db.Edges()
+    for edge in wide.edges().each():
+        if edge.dy() == 0:
+            lines.setdefault((0, edge.y1), []).append(sorted((edge.x1, edge.x2)))
+        elif edge.dx() == 0:
+            lines.setdefault((1, edge.x1), []).append(sorted((edge.y1, edge.y2)))
+        else:
+            slanted.insert(edge)
+    return lines, slanted
+
+
+def wide_parts(edge, lines, slanted):
+    if edge.dy() == 0:
+        low, high = sorted((edge.x1, edge.x2))
+        return [db.Edge(max(low, start), edge.y1, min(high, end), edge.y1)
+                for start, end in lines.get((0, edge.y1), []) if min(high, end) > max(low, start)]
+    if edge.dx() == 0:
+        low, high = sorted((edge.y1, edge.y2))
+        return [db.Edge(edge.x1, max(low, start), edge.x1, min(high, end))
+                for start, end in lines.get((1, edge.x1), []) if min(high, end) > max(low, start)]
+    return list((db.Edges([edge]) & slanted).each())
+
+
+def wide_run(pair, lines, slanted):
     longest = 0
     for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-        for part in (db.Edges([edge]) & wide_edges).each():
+        for part in wide_parts(edge, lines, slanted):
             longest = max(longest, parallel_run(part, other))
     return longest
+
+
+def group_by_marker(found, markers, cell):
+    buckets = {}
+    for item in found:
+        center = item[0].bbox().center()
+        buckets.setdefault((center.x // cell, center.y // cell), []).append(item)
+    for marker in markers.each():
+        box = marker.bbox()
+        inside = []
+        for column in range(box.left // cell, box.right // cell + 1):
+            for row in range(box.bottom // cell, box.top // cell + 1):
+                inside += [item for item in buckets.get((column, row), []) if box.contains(item[0].bbox().center())]
+        yield box, inside
 
 
 # A line is wide where it survives an opening by half the width (shrink,
@@ -230,19 +284,17 @@ def spacing(regions, dbu):
 
         run_dbu = round(run / dbu)
         pairs = metal.space_check(round(space / dbu), False, db.Metrics.Projection, None, run_dbu + 1, None)
-        wide_edges = wide.edges()
+        lines, slanted = boundary_index(wide)
         found = []
         for pair in pairs.each():
-            length = wide_run(pair, wide_edges)
+            length = wide_run(pair, lines, slanted)
             if length > run_dbu:
                 found.append((pair, pair.distance(), length))
         if not found:
             continue
 
         markers = db.Region([item[0].polygon(0) for item in found]).merged()
-        for marker in markers.each():
-            box = marker.bbox()
-            inside = [item for item in found if box.contains(item[0].bbox().center())]
+        for box, inside in group_by_marker(found, markers, round(GRID_UM / dbu)):
             center = box.center()
             violations.append((rule, layer, center.x * dbu, center.y * dbu,
                                min(item[1] for item in inside) * dbu,
@@ -276,6 +328,7 @@ def check(arguments):
     print(f"layout_rules.lub_violations {len(lub)}")
     print(f"layout_rules.wide_space_violations {len(wide)}")
 
+    lub.sort(key=lambda item: -math.inf if item[2] is None else -item[2])
     for x, y, distance in lub:
         measured = "no substrate tie in the cell" if distance is None else f"{distance:.2f} um from the nearest substrate tie"
         print(f"violation LU.b Activ at {x:.3f},{y:.3f}: N+ {measured}, at most {TIE_REACH_UM:.2f} um")

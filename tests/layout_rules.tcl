@@ -58,7 +58,8 @@ proc gds::nm {um} {
 }
 
 # Cells are given as name and item list. An item is {LAYER x1 y1 x2 y2} in
-# um, with LAYER a name of rules_layers, or {sref CELL x y}.
+# um, with LAYER a name of rules_layers, {poly LAYER x1 y1 x2 y2 ...} or
+# {sref CELL x y}.
 proc gds::write {path cells} {
     set data [gds::record 0x00 0x02 [binary format S 600]]
     append data [gds::record 0x01 0x02 [binary format S12 [lrepeat 12 0]]]
@@ -74,13 +75,20 @@ proc gds::write {path cells} {
                 append data [gds::record 0x12 0x06 [gds::text $cell]]
                 append data [gds::record 0x10 0x03 [binary format I2 [list [gds::nm $x] [gds::nm $y]]]]
             } else {
-                lassign $item layer x1 y1 x2 y2
+                if {[lindex $item 0] eq "poly"} {
+                    set layer [lindex $item 1]
+                    set corners [lrange $item 2 end]
+                } else {
+                    lassign $item layer x1 y1 x2 y2
+                    set corners [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2]
+                }
+                lappend corners {*}[lrange $corners 0 1]
                 lassign [dict get $::rules_layers $layer] number type
-                set points [lmap value [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {gds::nm $value}]
+                set points [lmap value $corners {gds::nm $value}]
                 append data [gds::record 0x08 0x00]
                 append data [gds::record 0x0D 0x02 [binary format S $number]]
                 append data [gds::record 0x0E 0x02 [binary format S $type]]
-                append data [gds::record 0x10 0x03 [binary format I10 $points]]
+                append data [gds::record 0x10 0x03 [binary format I[llength $points] $points]]
             }
             append data [gds::record 0x11 0x00]
         }
@@ -266,10 +274,25 @@ case rules_m1_counting {
 
 case rules_m1_wide_part {
     # the neighbour runs 5 um along a 0.2 um line that is 0.31 um wide over
-    # a length of 0.9 or 1.1 um only
-    foreach length {0.9 1.1} count {0 1} {
+    # a length of 0.9, 1.0 or 1.1 um only
+    foreach length {0.9 1.0 1.1} count {0 0 1} {
         set items [list {Metal1 0 10 5 10.2} [list Metal1 2 9.89 [expr {2.0 + $length}] 10] {Metal1 0 10.41 5 10.61}]
         expect [rules_on $items] $count 0 $count
+    }
+}
+
+case rules_m1_slanted {
+    # 45 degree lines: a 0.220 um offset on both axes is 0.311 um across, and
+    # a further 0.148 or 0.160 um is a space of 0.209 or 0.226 um
+    foreach offset {0.148 0.160} count {1 0} {
+        set inner [expr {0.220 + $offset}]
+        set outer [expr {$inner + 0.150}]
+        set items [list \
+            {poly Metal1 0 10 2 12 1.78 12.22 -0.22 10.22} \
+            [list poly Metal1 [expr {0.2 - $inner}] [expr {10.2 + $inner}] [expr {1.8 - $inner}] [expr {11.8 + $inner}] \
+                 [expr {1.8 - $outer}] [expr {11.8 + $outer}] [expr {0.2 - $outer}] [expr {10.2 + $outer}]]]
+        set result [rules_on $items]
+        expect $result $count 0 $count
     }
 }
 
