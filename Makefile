@@ -7,8 +7,9 @@ CELLS    := postar_delay_cell postar_kick postar_replica postar_v2i postar_bias 
 SOURCES  := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SOURCES:xschem/%.sch=build/xschem/%.spice)
 JOBS     ?= $(shell nproc)
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists symbols test typical signoff plots crossings clean
+.PHONY: all netlists symbols test typical signoff plots crossings layout_rules clean
 
 all: netlists
 
@@ -54,6 +55,11 @@ crossings: netlists
 	    done; \
 	done
 	grep -h '^row' build/crossings/*.log
+
+# own LU.b and wide-line spacing checks on a drawn GDS, outside CI
+layout_rules:
+	@test -n "$(GDS)" -a -n "$(TOP)" || { echo "usage: make layout_rules GDS=FILE TOP=CELL"; exit 2; }
+	$(PYTHON) scripts/layout_rules.py $(GDS) $(TOP)
 
 clean:
 	rm -rf build
