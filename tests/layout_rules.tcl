@@ -320,6 +320,9 @@ case rules_metal2_to_5 {
     }
     set result [rules_on [line_pair Metal3 10.5 20 0.5 10.1 0.5]]
     check {[rules_named $result] eq "M3.f"} "rules [rules_named $result]"
+    # two wide lines
+    set result [rules_on [line_pair Metal2 0.40 5 0.23 4 0.40]]
+    check {[rules_named $result] eq "M2.e"} "rules [rules_named $result]"
 }
 
 case rules_topmetal2 {
@@ -330,6 +333,8 @@ case rules_topmetal2 {
     set result [rules_on [line_pair TopMetal2 5.1 60 4.9 51 2.0]]
     check {[rules_named $result] eq "TM2.bR"} "rules [rules_named $result]"
     check {[string match "*space 4.900 um over a run of 51.000 um*" [dict get $result violations]]} "[dict get $result violations]"
+    # two wide lines
+    expect [rules_on [line_pair TopMetal2 5.1 60 4.9 51 5.1]] 1 0 1
 }
 
 # ----------------------------------------------------------------------------

@@ -68,9 +68,13 @@ them.
 Note that checking the layer against its own wide part (a separation check)
 misses every space between two wide lines, because the edges of the wide
 part coincide with those of the layer and shield the pair. The kit's DRC
-deck is written that way. Run with its metal1 table on the first layout of
-the case rules_m1_counting (two 0.31 um lines 0.21 um apart over 5 um), it
-reports no violation, and this script reports one.
+deck is written that way. It was run with its metal1, metaln and topmetal2
+tables on small layouts written for the comparison and not kept: two
+0.31 um Metal1 lines 0.21 um apart over 5 um, two 0.40 um Metal2 lines
+0.23 um apart over 5 um, and two 5.1 um TopMetal2 lines 4.9 um apart over
+60 um. It reported no violation on any of them, while it did report M1.e,
+M2.e and TM2.bR with a narrow line in place of the second wide one. This
+script reports one violation on each of the six.
 
 ## 4 Output
 
@@ -113,8 +117,8 @@ into build/tests/ and run the script on each. They take about 8 s.
 | rules_m1_wide_part | a line wide over 0.9, 1.0 and 1.1 um beside a 5 um neighbour |
 | rules_m1_slanted | 45 degree lines at 0.209 and 0.226 um |
 | rules_m1_10um | M1.f at both sides of the width, run and space limits |
-| rules_metal2_to_5 | 0.23 and 0.25 um beside 0.40 and 0.38 um lines, runs of 0.9 and 1.1 um, M3.f |
-| rules_topmetal2 | 4.9 and 5.1 um space, 5.1 and 4.9 um width, runs of 49 and 51 um |
+| rules_metal2_to_5 | 0.23 and 0.25 um beside 0.40 and 0.38 um lines, runs of 0.9 and 1.1 um, M3.f, two wide Metal2 lines |
+| rules_topmetal2 | 4.9 and 5.1 um space, 5.1 and 4.9 um width, runs of 49 and 51 um, two wide lines |
 | rules_bad_files | a missing, a garbled and an empty file |
 | rules_bad_top | a missing top cell, a cell without Activ |
 | rules_bad_layers | a layer table without pSD, a PDK_ROOT without the kit |
