@@ -41,7 +41,7 @@ rcontrol vcs   vctrl 2k noisy=0
 
 xbias    en iref vref vdd 0 postar_bias
 xv2i     vctrl band0 band1 iref en vbn vdd 0 postar_v2i
-xrep     vbn vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+xrep     vbn iref vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
 xcell    balance balance balance balance vbn vbp vbpa vbpb vdd 0 postar_delay_cell
 cwiren   vbn   0     30f
 cwirep   vbp   0     30f

@@ -45,7 +45,7 @@ cwirer  vref  0     20f
 * Block and its load in the macro
 * ----------------------------------------------------------------------------
 
-xdut    vbn vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+xdut    vbn iref vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
 cready  ready 0     10f
 
 * base segments of the eight ring outputs

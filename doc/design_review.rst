@@ -120,10 +120,15 @@ severity, the fix or the reason for none, and the run that covers it.
        because the amplifier tail on vbn carries almost nothing at the
        bottom of the vbn range.
      - serious
-     - Amplifier tail from the iref diode. Tried and found to regulate at
-       every corner, but not in the design yet, because the start from en
-       was lost with it (design notes, corner-closing trials).
-     - tuning at every corner, mismatch sets at slow_cold (pending list)
+     - A pull-down on an iref-fed comparator sinks 10 uA from vbp while
+       the replica output lies 60 to 100 mV below vref, and is idle in
+       regulation. The tuning deck now runs at fast_cold. At slow_cold the
+       bias is still coming up when the decks' 20 ns transient operating
+       point ends, so the ring is not running there yet. An amplifier tail
+       from the iref diode cost up to 40 degrees of phase margin in band 0
+       (design notes, replica pull-down).
+     - tuning at every corner, replica_loop, mismatch sets at slow_cold
+       (pending list)
    * - R11
      - A 10 ns vdd ramp with en tied high raised ready at 11 ns with vbp
        near vdd, and the ring ran only about 90 ns after the ramp.
@@ -145,9 +150,13 @@ severity, the fix or the reason for none, and the run that covers it.
      - Pushing of 287 MHz/V at typical, 431 at slow_hot and 225 at
        fast_hot, from 33 %/V in the V-to-I, 7 %/V in Vsw and 5 %/V in iref.
      - serious, binding
-     - Folded, cascoded V-to-I, which gave 177 MHz/V at typical. Not in
-       the design yet. The reference needs its own redesign.
-     - pushing, every corner
+     - The reference was rebuilt with regulated cascodes on the PTAT pair
+       and the swing sink, and Vsw now moves by 0.3 to 1.6 %/V. The folded,
+       cascoded V-to-I (0.9 to 2.1 %/V on an ideal iref in a trial) is not
+       in the design yet, so the first-cut V-to-I still moves by 26 to
+       67 %/V.
+     - pushing, every corner; supply_sense (vsw_supply and v2i_supply,
+       rows of the project's own)
    * - R14
      - Start-up of 62.8 ns at slow_hot; at fast_hot the kick let go 64 ns
        after en.
@@ -198,9 +207,12 @@ severity, the fix or the reason for none, and the run that covers it.
      - A band switch while running moved vbp from 0.31 V to 0.44 V by
        charge sharing, and the ring took over 100 ns to recover.
      - moderate
-     - Band segments switched at their drains kept vbp within 8 mV and
-       settled in 1.1 ns at typical. Not in the design yet, because the
-       first-cut start-up aid presets vbp for the old load.
+     - The replica pull-down (R10) now pulls vbp back after the jump, so
+       the ring settles within 32 ns at typical and 39 ns at slow_cold, but
+       vbp still jumps by about 150 mV. Band segments switched at their
+       drains kept vbp within 8 mV in a trial and are not in the design
+       yet, because the first-cut start-up aid presets vbp for the old
+       load.
      - band_switch, a row of the project's own, typical and slow_cold
 
 2. Checked and found sound

@@ -53,6 +53,7 @@ T {en low: vbp to vss} 4300 320 0 0 0.25 0.25 {}
 T {band switches: vbpa follows vbp when band0 is high,
 else M50 holds it at vdd; vbpb likewise with band1} 4700 320 0 0 0.25 0.25 {}
 C {ipin.sym} -1400 -800 0 0 {name=p1 lab=vbn}
+C {ipin.sym} -1400 -680 0 0 {name=p12 lab=iref}
 C {ipin.sym} -1400 -780 0 0 {name=p2 lab=vref}
 C {ipin.sym} -1400 -760 0 0 {name=p3 lab=band0}
 C {ipin.sym} -1400 -740 0 0 {name=p4 lab=band1}
@@ -406,3 +407,54 @@ C {lab_pin.sym} 7180 -250 0 0 {name=lM68g lab=estimate}
 C {lab_pin.sym} 7220 -280 0 1 {name=lM68s lab=estimate_b}
 C {lab_pin.sym} 7220 -220 0 1 {name=lM68d lab=estimate}
 C {lab_pin.sym} 7220 -250 0 1 {name=lM68b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 -400 0 0 {name=M82 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7580 -400 0 0 {name=lM82g lab=iref}
+C {lab_pin.sym} 7620 -430 0 1 {name=lM82d lab=down_tail}
+C {lab_pin.sym} 7620 -370 0 1 {name=lM82s lab=vss}
+C {lab_pin.sym} 7620 -400 0 1 {name=lM82b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -400 0 0 {name=M83 l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7780 -400 0 0 {name=lM83g lab=replica}
+C {lab_pin.sym} 7820 -430 0 1 {name=lM83d lab=down_a}
+C {lab_pin.sym} 7820 -370 0 1 {name=lM83s lab=down_tail}
+C {lab_pin.sym} 7820 -400 0 1 {name=lM83b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 -400 0 0 {name=M84 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7980 -400 0 0 {name=lM84g lab=vref}
+C {lab_pin.sym} 8020 -430 0 1 {name=lM84d lab=down_b}
+C {lab_pin.sym} 8020 -370 0 1 {name=lM84s lab=down_tail}
+C {lab_pin.sym} 8020 -400 0 1 {name=lM84b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8200 -400 0 0 {name=M85 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8180 -400 0 0 {name=lM85g lab=down_a}
+C {lab_pin.sym} 8220 -370 0 1 {name=lM85d lab=down_a}
+C {lab_pin.sym} 8220 -430 0 1 {name=lM85s lab=vdd}
+C {lab_pin.sym} 8220 -400 0 1 {name=lM85b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8400 -400 0 0 {name=M86 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8380 -400 0 0 {name=lM86g lab=down_a}
+C {lab_pin.sym} 8420 -370 0 1 {name=lM86d lab=down_b}
+C {lab_pin.sym} 8420 -430 0 1 {name=lM86s lab=vdd}
+C {lab_pin.sym} 8420 -400 0 1 {name=lM86b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7600 -100 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7580 -100 0 0 {name=lM87g lab=down_b}
+C {lab_pin.sym} 7620 -70 0 1 {name=lM87d lab=down}
+C {lab_pin.sym} 7620 -130 0 1 {name=lM87s lab=vdd}
+C {lab_pin.sym} 7620 -100 0 1 {name=lM87b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7800 -100 0 0 {name=M88 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7780 -100 0 0 {name=lM88g lab=down_b}
+C {lab_pin.sym} 7820 -130 0 1 {name=lM88d lab=down}
+C {lab_pin.sym} 7820 -70 0 1 {name=lM88s lab=vss}
+C {lab_pin.sym} 7820 -100 0 1 {name=lM88b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8000 -100 0 0 {name=M89 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7980 -100 0 0 {name=lM89g lab=down}
+C {lab_pin.sym} 8020 -130 0 1 {name=lM89d lab=vbp}
+C {lab_pin.sym} 8020 -70 0 1 {name=lM89s lab=down_s}
+C {lab_pin.sym} 8020 -100 0 1 {name=lM89b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 -100 0 0 {name=M90 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8180 -100 0 0 {name=lM90g lab=iref}
+C {lab_pin.sym} 8220 -130 0 1 {name=lM90d lab=down_s}
+C {lab_pin.sym} 8220 -70 0 1 {name=lM90s lab=vss}
+C {lab_pin.sym} 8220 -100 0 1 {name=lM90b lab=vss}
+T {pull-down: M83:M84 = 8:1 on the iref tail M82 trips when the
+replica output lies about 60 to 100 mV below vref, and M89 then sinks
+one iref finger (M90, about 10 uA) from vbp. It is idle in regulation,
+so the loop gain is untouched. It removes the state with vbp near vdd
+and the replica output at vss that the vbn-fed amplifier tail (M6)
+cannot leave at fast_cold} 7600 300 0 0 0.25 0.25 {}

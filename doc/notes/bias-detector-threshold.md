@@ -19,3 +19,9 @@ With the reference on, the same operating point at slow_cold still has vbn
 near 0.14 V at 0.3 V and vbp near vdd, so the V-to-I and the replica have
 DC states of their own that their start-up paths (driven by the rise of en)
 do not reach. This is open.
+
+In the rebuilt reference MN1 is 1.5 um x 0.5 um and MDET 1 um x 1 um, a
+third of its W/L. The core now regenerates from the detector threshold on
+its own, so the detector may let go earlier. A sixth (0.5 um x 1 um) kept
+the injectors on past the point where the core overshoots and slowed the
+settling at every corner (see the note on the settling after en).

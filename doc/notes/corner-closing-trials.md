@@ -62,3 +62,32 @@ the diode in their own ratio until the offset filter has settled. The
 reference still moves iref by 5 %/V at typical and 20 %/V at slow_hot and
 puts Vsw at 0.545 V at slow_hot, above its window, which leaves the replica
 without range in band 3 there.
+
+## 4 Second round on the merged circuit
+
+The V-to-I of the merged circuit was reworked again in its working copy:
+most of the offset is now sunk at the fold node, the legs and cascodes are
+wider, and late in the start window a small switch joins the offset
+filter's gate to the iref diode. The supply_sense bench, with an ideal
+iref, gave the figures below. None of it is in the design yet.
+
+| Corner | V-to-I (%/V) | Least cascode margin (V) | I(0.8 V)/I(0.3 V) |
+|---|---|---|---|
+| typical | 1.24 | 0.188 | 2.10 |
+| slow_cold | 1.77 | 0.175 | 1.93 |
+| slow_hot | 0.86 | 0.017 | 1.89 |
+| fast_cold | 1.88 | 0.204 | 2.33 |
+| fast_hot | 2.08 | 0.021 | 2.06 |
+
+vbn stayed within 0.2 % of its operating point from 200 ns on, where the
+earlier version still drifted by 6.8 % at typical. vbn still took 21 to
+67 ns after en to come within 1 % (hand transient of the reference, the
+V-to-I and the ring's tail load), so the 15 ns share is still missed. In
+the merged circuit the startup deck at typical gave 49.4 ns in band 0 and
+40.1 ns in band 3, but the merged start-up aid was not run at the other
+corners with it.
+
+With the rebuilt reference (now in the design) in the merged circuit,
+the pushing deck gave 13.4 MHz/V at 783 MHz at typical and the power
+deck 4.87 mW at 900 MHz. Neither was run at the other corners, and the
+startup deck at typical missed in band 0 (ready 49.2 ns after en).
