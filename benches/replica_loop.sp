@@ -86,6 +86,11 @@ cwireb  vbpb 0   20f
 evbn    tcopy 0  vbn 0 1
 xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
 
+* The shunts (5 pA at 1 V) let the operating point solve by Newton at
+* slow_cold, where it otherwise fell back to ngspice's transient op; the
+* phase margin is taken at that point, so it must be the settled one.
+.option rshunt=2e11
+
 * Start from the settled state (ready high, start-up aids off), with vbp
 * near its value at each end; a start far from it finds no solution at
 * slow_cold.

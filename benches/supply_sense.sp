@@ -43,7 +43,6 @@ cwire_vbn  vbn  0 30f
 .nodeset v(xbias.vcs)=0.64 v(xbias.stn)=0 v(xbias.st)=0
 
 .control
-set num_threads=1
 set noaskquit
 save v(vdd) v(vref) v(vbn) i(viref)
 

@@ -178,21 +178,23 @@ foreach {name type w l ng drain gate source bulk} $devices {
     incr column
 }
 
-foreach {name w l plus minus} $resistors {
+# A resistor or capacitor at the next grid place, with its two terminals
+proc two_terminal {symbol attributes name plus minus column} {
     set x [expr {200 * ($column % 12)}]
     set y [expr {250 * ($column / 12)}]
-    lappend lines "C \{sg13g2_pr/rppd.sym\} $x $y 0 0 \{name=$name w=$w l=$l model=rppd body=vss spiceprefix=X b=0 m=1\}"
-    lappend lines "C \{lab_pin.sym\} $x [expr {$y - 30}] 0 1 \{name=l${name}p lab=$plus\}"
-    lappend lines "C \{lab_pin.sym\} $x [expr {$y + 30}] 0 1 \{name=l${name}m lab=$minus\}"
+    return [list \
+        "C \{sg13g2_pr/$symbol.sym\} $x $y 0 0 \{name=$name $attributes\}" \
+        "C \{lab_pin.sym\} $x [expr {$y - 30}] 0 1 \{name=l${name}p lab=$plus\}" \
+        "C \{lab_pin.sym\} $x [expr {$y + 30}] 0 1 \{name=l${name}m lab=$minus\}"]
+}
+
+foreach {name w l plus minus} $resistors {
+    lappend lines {*}[two_terminal rppd "w=$w l=$l model=rppd body=vss spiceprefix=X b=0 m=1" $name $plus $minus $column]
     incr column
 }
 
 foreach {name w l plus minus} $capacitors {
-    set x [expr {200 * ($column % 12)}]
-    set y [expr {250 * ($column / 12)}]
-    lappend lines "C \{sg13g2_pr/cap_cmim.sym\} $x $y 0 0 \{name=$name model=cap_cmim w=$w l=$l m=1 spiceprefix=X\}"
-    lappend lines "C \{lab_pin.sym\} $x [expr {$y - 30}] 0 1 \{name=l${name}p lab=$plus\}"
-    lappend lines "C \{lab_pin.sym\} $x [expr {$y + 30}] 0 1 \{name=l${name}m lab=$minus\}"
+    lappend lines {*}[two_terminal cap_cmim "model=cap_cmim w=$w l=$l m=1 spiceprefix=X" $name $plus $minus $column]
     incr column
 }
 

@@ -42,39 +42,48 @@ Every figure below comes from the schematic (no layout exists yet), with the
 estimated wire loads of the SPICE levels. Each was printed by the CI run of
 `signoff run signoff/postar.toml` named in the table, at the corner given.
 
-The run is `.ci/run` on a clean clone of commit c372bcb (22 minutes on 8
+The run is `.ci/run` on a clean clone of commit 0e240b9 (27 minutes on 8
 cores). Rows are those of the specification, then the project's own rows;
 "open" rows stand in signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| main_typical, frequency at band 1, 0.55 V (MHz) | 700 to 900 | 797.7 | | | | | met |
+| main_typical, frequency at band 1, 0.55 V (MHz) | 700 to 900 | 805.5 | | | | | met |
 | main_corners, phases in ring order | 8 | 8 | 8 | 8 | 8 | 8 | met |
-| tuning_range, margin (MHz) | at least 0 | 106.4 | no value | 62.1 | no value | 39.0 | open |
-| swing (mV) | at least 300 | 206.9 | no value | 230.9 | no value | 256.2 | open |
-| pushing at 800 MHz (MHz/V) | at most 80 | 287.0 | no value | 430.9 | no value | 224.5 | open |
-| startup (ns) | at most 50 | 58.7 | no value | no value | 48.7 | no value | open |
-| power at 900 MHz (mW) | at most 6 | 5.79 | | | | | met |
-| replica_stability, phase margin (deg) | at least 45 | 64.2 | 63.1 | 71.3 | 54.3 | 59.8 | met |
+| tuning_range, margin (MHz) | at least 0 | 116.9 | no value | 59.6 | 112.9 | 71.2 | open |
+| swing (mV) | at least 300 | 202.8 | no value | 220.1 | 195.1 | 237.3 | open |
+| pushing at 800 MHz (MHz/V) | at most 80 | 281.3 | 384.4 | 426.9 | 280.9 | 244.2 | open |
+| startup (ns) | at most 50 | no value | no value | no value | no value | no value | open |
+| power at 900 MHz (mW) | at most 6 | 5.77 | | | | | met |
+| replica_stability, phase margin (deg) | at least 45 | 64.3 | 64.9 | 71.6 | 56.2 | 70.2 | met |
 | bias_startup, current ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
 | mismatch_800, 30 samples (MHz) | at least 0 | | no value | | | | open |
 | phase_error_1 to _8, 30 samples (deg) | at most 1 | | no value | | | | open |
-| phase_noise, estimate at band 1, 0.55 V (dBc/Hz, stretch) | at most -92 | -79.0 | no value | -78.8 | -79.8 | -79.8 | stretch |
+| phase_noise, estimate at band 1, 0.55 V (dBc/Hz, stretch) | at most -92 | -79.1 | -97.5 | -78.7 | -79.9 | -79.7 | stretch |
 | ramp_start, from a 10 ns vdd ramp with en tied high (ns, own row) | at most 50 | no value | no value | no value | no value | no value | open |
-| band_switch, band 1 to band 2 at 0.55 V while running (ns, own row) | at most 50 | no value | no value | | | | open |
+| band_switch, band 1 to band 2 at 0.55 V while running (ns, own row) | at most 50 | 32.0 | 38.6 | | | | met |
+| v2i_supply, V-to-I current against vdd (%/V, own row) | at most 4 | 36.7 | 58.3 | 67.2 | 29.8 | 26.3 | open |
+| vsw_supply, Vsw against vdd (%/V, own row) | at most 2 | 0.41 | 1.57 | 0.31 | 0.28 | 0.76 | met |
 
-"no value" means the ring did not run in that deck at that corner (9999 or
--9999 printed, or no figure). At slow_cold and fast_cold the decks that
-start from an operating point with en high find the V-to-I and the replica
-in a DC state that the start-up from en never reaches, with vbp near vdd
-(design notes, cold operating point). The startup deck's own settled
-reference runs start from that state too. The startup en runs start with
-every cell at exactly equal outputs, and in band 0 the ring has not reached
-full swing within 70 ns at slow_hot and fast_hot. On the supply ramp the
-first-cut ready rises before vdd reaches 1.08 V, with vbp far from its
-settled value. A band change moves vbp by 154 mV at typical by charge
-sharing, and the ring does not settle within the run. The rows of the
-model, the test logic and its flow have no bench yet.
+"no value" means the ring did not run or did not settle in that deck at
+that corner (9999 or -9999 printed, or no figure). At slow_cold the
+reference and the V-to-I are still coming up when the decks' 20 ns
+transient operating point ends, so the tuning, cover800 and phase decks
+find no running ring there. The pull-down in the replica removed the
+stopped state with vbp near vdd, so these decks now run at fast_cold. The
+startup deck printed no value at any corner. The rebuilt reference brings
+vbn within 5 % of its final value 20.6 ns after en at typical in band 0,
+against 17.2 ns with the first-cut reference, and the first-cut start-up
+aid then holds vbp short of its settled value with ready low in band 0
+(typical and the fast corners), or raises ready with iref at 0.28 to 0.64
+of its settled value and vbp 73 to 157 mV off in band 3, so the frequency
+does not settle within the run. The same deck gave 58.7 ns at typical with
+the first-cut reference (CI run of c372bcb). On the supply ramp
+the first-cut ready rises before vdd reaches 1.08 V. A band change still
+moves vbp by about 150 mV, but the pull-down now brings it back within the
+50 ns. The V-to-I is the first cut, which moves by 26 to 67 %/V with the
+supply and sets the pushing. The rows of the model, the test logic and its
+flow have no bench yet.
 
 The shortest bench of each block was also run at the crossings of the
 ranges (Postar benches at the crossings, section 2).
@@ -86,7 +95,9 @@ datasheet, section 5.
 
 The project needs ngspice, xschem, tclsh, make and the IHP SG13G2 PDK under
 `PDK_ROOT`, and the sign-off tool `signoff`, which judges every row of the
-specification. Only a last line of SIGNOFF PASS from `signoff run` is signed
+specification. The layout rule script needs a Python with KLayout's module
+(`PYTHON_EXE`, which `.ci/run` sets up when it is missing), and `make plots`
+needs gnuplot. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off; SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -109,19 +120,20 @@ a clean clone. `make plots` remakes the datasheet curves.
 
 | Path | Contents |
 |---|---|
-| xschem/ | one schematic and symbol a leaf block; `make symbols` regenerates the symbols |
+| xschem/ | one schematic and symbol a leaf block; `make symbols` regenerates the symbols, and postar_bias.sch is typed out by postar_bias.tcl |
 | spice/ | the ring, core and macro levels, hand-written |
 | benches/ | one ngspice deck a bench, macro.inc with the bench sources and loads |
-| scripts/ | wave.tcl (waveform reductions) and measure.tcl (each bench's figures) |
-| tests/ | tests of the reductions, tests/cases (inputs), tests/faults (planted faults) |
+| scripts/ | wave.tcl (waveform reductions), measure.tcl (each bench's figures) and layout_rules.py (LU.b and wide-line spacing on a GDS) |
+| tests/ | tests of the reductions and of the layout rule script, tests/cases (inputs), tests/faults (planted faults) |
 | signoff/ | configuration, the specification's limits and the pending list |
-| doc/ | datasheet, design review, design notes (doc/notes) |
+| doc/ | datasheet, design review, layout rule measurement, design notes (doc/notes) |
 
 ## 5 CPU time
 
 Every bench prints its own ngspice analysis time as cpu_s. In the CI run
-above the benches took 9,027 s of analysis time in all (phase 2,799 s,
-cover800 2,200 s, tuning 1,119 s, startup 754 s, pushing 674 s, top 670 s,
-ramp_start 474 s, band_switch 182 s, the rest 155 s), about 19 minutes on 8
-cores, and .ci/run took 22 minutes. The curves deck is not run by CI, since
-no row uses it, and `make crossings` runs outside CI.
+above the benches took 10,845 s of analysis time in all (phase 3,257 s,
+cover800 2,426 s, tuning 1,336 s, pushing 873 s, startup 867 s, top 824 s,
+ramp_start 714 s, band_switch 315 s, the rest 235 s), about 23 minutes on 8
+cores, and .ci/run took 27 minutes, while other runs shared the machine.
+The curves deck is not run by CI, since no row uses it, and `make
+crossings` runs outside CI.

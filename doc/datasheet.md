@@ -50,27 +50,29 @@ The table gives the figures of the CI sign-off run named in the README, at
 each corner, against the specification's limits.
 
 All figures come from the schematic, in the CI run named in the README
-(`.ci/run` on commit c372bcb). A row marked open is not met yet.
+(`.ci/run` on commit 0e240b9). A row marked open is not met yet.
 
 | Parameter | Condition | Limit | typical | Worst corner | Status |
 |---|---|---|---|---|---|
-| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 797.7 MHz | | met |
+| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 805.5 MHz | | met |
 | Phases in ring order | every corner, 10 fF | 8 | 8 | 8 | met |
-| Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 106 MHz | 39 MHz at fast_hot; none at the cold corners | open |
-| Tuning ratio f(0.8 V)/f(0.3 V) | band 0 | | 1.76 | 1.57 at fast_hot | |
-| Ring swing | every output | at least 300 mV | 207 mV | | open |
-| Supply pushing | 800 MHz | at most 80 MHz/V | 287 MHz/V | 431 MHz/V at slow_hot | open |
-| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | 58.7 ns | none at slow_cold, slow_hot and fast_hot | open |
+| Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 117 MHz | 60 MHz at slow_hot; none at slow_cold | open |
+| Tuning ratio f(0.8 V)/f(0.3 V) | band 0 | | 1.77 | 1.61 at fast_hot | |
+| Ring swing | every output | at least 300 mV | 203 mV | 195 mV at fast_cold; none at slow_cold | open |
+| Supply pushing | 800 MHz | at most 80 MHz/V | 281 MHz/V | 427 MHz/V at slow_hot | open |
+| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | none | none at every corner | open |
 | Start-up from a 10 ns supply ramp | en tied to vdd through 10 kohm | at most 50 ns | none | none at every corner | open |
-| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | none | none at slow_cold | open |
-| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.79 mW | | met |
-| Replica loop phase margin | both ends of the current | at least 45 deg | 64.2 deg | 54.3 deg at fast_cold | met |
+| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | 32.0 ns | 38.6 ns at slow_cold | met |
+| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.77 mW | | met |
+| Replica loop phase margin | both ends of the current | at least 45 deg | 64.3 deg | 56.2 deg at fast_cold | met |
 | Reference after a supply ramp | over forced-on | at least 0.95 | 1.00 | 1.00 | met |
-| Phase noise, estimate | 1 MHz from 800 MHz | at most -92 dBc/Hz | -79.0 dBc/Hz | | stretch |
+| Vsw against the supply | 25 mV steps | at most 2 %/V | 0.41 %/V | 1.57 %/V at slow_cold | met |
+| V-to-I current against the supply | 25 mV steps, every band | at most 4 %/V | 36.7 %/V | 67.2 %/V at slow_hot | open |
+| Phase noise, estimate | 1 MHz from 800 MHz | at most -92 dBc/Hz | -79.1 dBc/Hz | | stretch |
 
-The cold corners give no value for the rows whose decks start from an
-operating point with en high, because that point has vbp near vdd there
-(design notes, cold operating point).
+At slow_cold the reference and the V-to-I are still coming up when the
+decks' transient operating point ends, so the decks that start from it
+give no value there (design notes, replica pull-down).
 
 ## 5 Curves
 
@@ -94,3 +96,8 @@ en low holds vbn and vbp at vss, so every output sits at vdd. When en rises,
 the reference, the V-to-I and the replica settle, and the kick holds out0 low
 and out4 high until the replica's ready output rises. The kick is then
 released and latched off until en falls.
+
+While the replica output lies more than about 60 to 100 mV below vref, a
+pull-down in the replica sinks about 10 uA from vbp. It is idle in
+regulation, removes the stopped state with vbp near vdd, and brings vbp
+back after the jump of a band change.
