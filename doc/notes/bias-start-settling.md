@@ -57,7 +57,12 @@ cascode gates through current-limited paths sized to their capacitance.
 ## 4 In the macro
 
 The startup testbench was run at typical with this reference and, for
-comparison, with the first-cut reference. The first cut raises Vsw within
+comparison, with the first-cut reference, in the merged circuit of the
+corner-closing trials (folded V-to-I, scaled cell, start-up aid leaf),
+which is not the design as it stands. In the design, the CI run of
+0e240b9 put vbn within 5 % of its final value 20.6 ns after en in band 0
+at typical, against 17.2 ns with the first-cut reference (CI run of
+c372bcb). The first cut raises Vsw within
 4 to 6 ns of en (with an overshoot to 0.64 V), this reference within 6 to
 8 ns, so vbn and ready come about 5 ns later.
 
