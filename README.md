@@ -42,8 +42,8 @@ Every figure below comes from the schematic (no layout exists yet), with the
 estimated wire loads of the SPICE levels. Each was printed by the CI run of
 `signoff run signoff/postar.toml` named in the table, at the corner given.
 
-The run is `.ci/run` on a clean clone of commit 0e240b9 (27 minutes on 8
-cores). Rows are those of the specification, then the project's own rows;
+The run is `.ci/run` on a clean clone of commit b5c14a8 (27 minutes on 8
+cores, 196 minutes of CPU). Rows are those of the specification, then the project's own rows;
 "open" rows stand in signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
@@ -131,9 +131,9 @@ a clean clone. `make plots` remakes the datasheet curves.
 ## 5 CPU time
 
 Every bench prints its own ngspice analysis time as cpu_s. In the CI run
-above the benches took 10,845 s of analysis time in all (phase 3,257 s,
-cover800 2,426 s, tuning 1,336 s, pushing 873 s, startup 867 s, top 824 s,
-ramp_start 714 s, band_switch 315 s, the rest 235 s), about 23 minutes on 8
-cores, and .ci/run took 27 minutes, while other runs shared the machine.
-The curves deck is not run by CI, since no row uses it, and `make
+above the benches took 10,961 s of analysis time in all (phase 3,491 s,
+cover800 2,613 s, tuning 1,449 s, pushing 812 s, startup 782 s, top 780 s,
+ramp_start 576 s, band_switch 229 s, the rest 228 s), and .ci/run took 27
+minutes on 8 cores and 196 minutes of CPU, close to the 200 minutes that
+the project allows itself. The curves deck is not run by CI, since no row uses it, and `make
 crossings` runs outside CI.

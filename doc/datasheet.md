@@ -50,7 +50,7 @@ The table gives the figures of the CI sign-off run named in the README, at
 each corner, against the specification's limits.
 
 All figures come from the schematic, in the CI run named in the README
-(`.ci/run` on commit 0e240b9). A row marked open is not met yet.
+(`.ci/run` on commit b5c14a8). A row marked open is not met yet.
 
 | Parameter | Condition | Limit | typical | Worst corner | Status |
 |---|---|---|---|---|---|
