@@ -5,8 +5,11 @@ Postar design review
 1. Findings
 ===========
 
-The plan was reviewed twice by readers who had no part in it. Each finding
-below was worked as a concrete failing case. The table gives the case, its
+The plan was reviewed twice by readers who had no part in it, and the
+replica pull-down and the rebuilt reference once more (R22 to R26), by a
+reader who had only the specification and a description of the two
+changes and worked its cases by hand and with small DC runs of the kit's
+models. Each finding below was worked as a concrete failing case. The table gives the case, its
 severity, the fix or the reason for none, and the run that covers it.
 
 .. list-table::
@@ -121,7 +124,7 @@ severity, the fix or the reason for none, and the run that covers it.
        bottom of the vbn range.
      - serious
      - A pull-down on an iref-fed comparator sinks 10 uA from vbp while
-       the replica output lies 60 to 100 mV below vref, and is idle in
+       the replica output lies 0.17 to 0.31 V below vref, and is idle in
        regulation. The tuning deck now runs at fast_cold. At slow_cold the
        bias is still coming up when the decks' 20 ns transient operating
        point ends, so the ring is not running there yet. An amplifier tail
@@ -215,6 +218,51 @@ severity, the fix or the reason for none, and the run that covers it.
        load.
      - band_switch, a row of the project's own, typical and slow_cold
 
+   * - R22
+     - The replica pull-down (R10) was described as tripping 60 to 100 mV
+       below vref. Its narrow device runs in strong inversion, so it trips
+       0.17 to 0.31 V below vref, and it leaves the rest of the approach to
+       the amplifier.
+     - moderate
+     - Descriptions corrected to the measured trip (DC sweep of the
+       comparator at every corner). The wide dead band is kept, because
+       the pull-down is meant for gross errors only and must stay clear of
+       the ready window.
+     - design notes, replica pull-down; replica_loop at every corner
+   * - R23
+     - The first-cut pull-up (boost, while ready is low) and the pull-down
+       act in opposite directions with no hysteresis. Where the amplifier
+       sinks almost nothing, vbp could cycle near the pull-down's trip with
+       ready low.
+     - serious
+     - Not mended. The boost is part of the first-cut aid, which a new
+       start-up aid replaces (R19). A 40 uA pull-down did cycle at
+       slow_cold with a 60 ns transient operating point and was not kept.
+     - startup and top at every corner (pending list: startup)
+   * - R24
+     - From vbp near vdd (supply ramp with en high) a 10 uA pull-down moves
+       vbp at 3 to 5 mV/ns, so about 0.46 V of travel at slow_cold takes
+       about 90 ns against the 50 ns start-up row.
+     - serious
+     - Not mended. Start-up from a supply ramp needs the start-up aid of
+       R19 (a preset of vbp while ready is low).
+     - ramp_start at every corner (pending list: ramp_start)
+   * - R25
+     - The stopped state is shown gone only at fast_cold. At slow_cold the
+       decks start while the bias is still coming up.
+     - moderate
+     - Not mended. A faster V-to-I start (R14) or a longer transient
+       operating point, for which the CI time has no room.
+     - tuning at slow_cold (pending list: tuning_range, dc_state_cold)
+   * - R26
+     - The rebuilt reference adds two feedback loops (MNN on MN2C, MRA on
+       MSWC) whose stability is not shown, while the specification asks
+       for every feedback amplifier's stability.
+     - moderate
+     - Not mended. A loop-break run of each loop at every corner is to be
+       added as a row of the project's own.
+     - pending list: bias_cascode_loops
+
 2. Checked and found sound
 ==========================
 
@@ -222,3 +270,8 @@ The replica loop's sign, band overlap for a uniform spread of 0.67 to 1.4
 times typical, the count width, the prescaler at 1 GHz at the slow corner,
 the pair and tail headroom at balance at slow_cold, and the power budget
 were worked by hand in the first review and found sound.
+
+The third review found the regulation loop untouched by the pull-down
+(its trip lies 0.2 to 0.4 V from the regulated state), no false trip from
+mismatch or supply steps, Vsw's supply sensitivity worth about 14 MHz/V of
+pushing at 800 MHz, and the power of both changes near 0.15 mW.

@@ -452,9 +452,10 @@ C {lab_pin.sym} 8180 -100 0 0 {name=lM90g lab=iref}
 C {lab_pin.sym} 8220 -130 0 1 {name=lM90d lab=down_s}
 C {lab_pin.sym} 8220 -70 0 1 {name=lM90s lab=vss}
 C {lab_pin.sym} 8220 -100 0 1 {name=lM90b lab=vss}
-T {pull-down: M83:M84 = 8:1 on the iref tail M82 trips when the
-replica output lies about 60 to 100 mV below vref, and M89 then sinks
-one iref finger (M90, about 10 uA) from vbp. It is idle in regulation,
-so the loop gain is untouched. It removes the state with vbp near vdd
-and the replica output at vss that the vbn-fed amplifier tail (M6)
-cannot leave at fast_cold} 7600 300 0 0 0.25 0.25 {}
+T {pull-down: M83:M84 = 8:1 on the iref tail M82. The narrow M84 runs in
+strong inversion, so the comparator trips only when the replica output
+lies 0.17 to 0.31 V below vref (DC sweep over the corners), and M89 then
+sinks one iref finger (M90, about 10 uA) from vbp. It is idle in
+regulation, so the loop gain is untouched. It removes the state with vbp
+near vdd and the replica output at vss that the vbn-fed amplifier tail
+(M6) cannot leave at fast_cold} 7600 300 0 0 0.25 0.25 {}

@@ -97,7 +97,7 @@ the reference, the V-to-I and the replica settle, and the kick holds out0 low
 and out4 high until the replica's ready output rises. The kick is then
 released and latched off until en falls.
 
-While the replica output lies more than about 60 to 100 mV below vref, a
+While the replica output lies more than 0.17 to 0.31 V below vref, a
 pull-down in the replica sinks about 10 uA from vbp. It is idle in
 regulation, removes the stopped state with vbp near vdd, and brings vbp
 back after the jump of a band change.

@@ -11,10 +11,17 @@ cannot pull vbp down (design note on the cold operating point).
 
 A pull-down was added beside the amplifier (M82 to M90). M83 and M84 (8:1, on the
 replica output and vref) share a tail on iref (M82), so they work before
-vbn has settled. When the replica output lies about 60 to 100 mV below
-vref, M89 sinks one iref finger (M90, about 10 uA) from vbp. In regulation
-M84 carries an eighth of M83's current, the comparator output stays high
-and M89 is off, so the loop gain and the phase margin do not change.
+vbn has settled. The narrow M84 (0.15 um) runs in strong inversion, so
+the comparator trips only when the replica output lies 0.17 V (slow_cold)
+to 0.31 V (fast_hot) below vref, and M89 then sinks one iref finger (M90,
+about 10 uA) from vbp. Those trip levels come from a DC sweep of the
+comparator alone with an ideal 19.5 uA into the iref diode and vref at
+vdd - 0.45 V; the first text of this note gave 60 to 100 mV, a
+weak-inversion estimate that the design review of this change showed
+wrong. In regulation the comparator output stays high and M89 is off, so
+the loop gain and the phase margin do not change, and the pull-down acts
+only on gross errors such as the stopped state and the jump of a band
+change.
 
 ## 2 Attempts
 
