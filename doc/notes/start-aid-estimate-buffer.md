@@ -42,22 +42,26 @@ into triode, because the followers lifted both inputs by 0.55 to 0.7 V.
 In band 0 at 0.3 V the replica output moves by about 25 mV for each mV of
 vbp, because the load is close to saturation there. A window of 18 mV on
 the replica output therefore asks for vbp within about 1 mV, which only
-the replica loop itself reaches. Its unity-gain frequency there is 12 to
-27 MHz (replica_loop, every corner), held down by the replica output pole
-at about 40 to 55 MHz, so from an estimate 20 mV off the loop needs 20 to
-30 ns more. The amplifier variants below did not change that.
+the replica loop itself reaches. Its unity-gain frequency there is 6.0 to
+16.7 MHz over the corners for the design (replica_loop, CI run of b5c14a8)
+and 16.6 to 27 MHz with the widened loads (hand AC runs of the same loop
+cut), held down by the replica output pole at about 40 to 55 MHz. From
+the end of the preset, 9 mV above the settled vbp, the loop took 16 ns
+more to bring the replica output into the window at typical (hand
+transient), and at slow_cold, from 80 mV above, it moved vbp at about
+1 mV/ns. The amplifier variants below did not change that.
 
 | Amplifier | Band 0, 0.3 V | Band 3, 0.8 V |
 |---|---|---|
-| First cut (about 10 uA tail) | 16.6 MHz, 64.7 deg | 7.0 MHz, 86.7 deg, 38 dB |
-| 46 uA a side, 5 kohm between the sources | 50 MHz, 18 deg | 30 MHz, 74 deg, 19.8 dB, replica 29 mV below vref |
-| Same with 20 kohm | 29 MHz, 45 deg | 15 MHz, 88 deg, 15.6 dB, 48 mV below vref |
+| Merged circuit's amplifier (one iref finger, about 10 uA) | 16.6 MHz, 64.7 deg | 7.0 MHz, 86.7 deg, 38 dB |
+| 46 uA a side, 5 kohm between the sources, loads as drawn | 50 MHz, 18 deg | 30 MHz, 74 deg, 19.8 dB, replica 29 mV below vref |
+| Same with 20 kohm, loads as drawn | 29 MHz, 45 deg | 15 MHz, 88 deg, 15.6 dB, 48 mV below vref |
 | Adaptive tail (rectified pair current difference, gain 0.9) | 19 MHz, 46 deg | 8.6 MHz, 79 deg |
 | Input pair 1.5 um wide, MIM 14 um x 14 um | 18 MHz, 65 deg | |
 
-All at typical with the widened loads (unity-gain frequency, phase margin,
-and for band 3 the DC loop gain). For a single-stage amplifier the slew
-rate over the unity-gain frequency is about 2 pi times the effective
-overdrive divided by the replica gain, so a faster slew at the same
-bandwidth costs DC gain, and the degenerated versions left the replica
-30 to 80 mV off vref at the top of band 3.
+All at typical, with the widened loads unless marked (unity-gain
+frequency, phase margin, and for band 3 the DC loop gain). For a single-
+stage amplifier the slew rate over the unity-gain frequency is about 2 pi
+times the effective overdrive divided by the replica gain, so a faster
+slew at the same bandwidth costs DC gain, and the degenerated versions
+left the replica 30 to 80 mV off vref at the top of band 3.
