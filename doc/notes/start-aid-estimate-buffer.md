@@ -60,8 +60,8 @@ transient), and at slow_cold, from 80 mV above, it moved vbp at about
 | Input pair 1.5 um wide, MIM 14 um x 14 um | 18 MHz, 65 deg | |
 
 All at typical, with the widened loads unless marked (unity-gain
-frequency, phase margin, and for band 3 the DC loop gain). For a single-
-stage amplifier the slew rate over the unity-gain frequency is about 2 pi
-times the effective overdrive divided by the replica gain, so a faster
-slew at the same bandwidth costs DC gain, and the degenerated versions
-left the replica 30 to 80 mV off vref at the top of band 3.
+frequency, phase margin, and for band 3 the DC loop gain). For a
+single-stage amplifier the slew rate over the unity-gain frequency is
+about 2 pi times the effective overdrive divided by the replica gain, so a
+faster slew at the same bandwidth costs DC gain, and the degenerated
+versions left the replica 30 to 80 mV off vref at the top of band 3.
