@@ -3,7 +3,7 @@
 # ============================================================================
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := postar_delay_cell postar_kick postar_replica postar_v2i postar_bias postar_cml2cmos
+CELLS    := postar_delay_cell postar_kick postar_replica postar_start_aid postar_v2i postar_bias postar_cml2cmos
 SOURCES  := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SOURCES:xschem/%.sch=build/xschem/%.spice)
 JOBS     ?= $(shell nproc)

@@ -17,7 +17,7 @@ alterparam band_next=2
 alterparam vctrl_start=0.55
 alterparam vctrl_end=0.55
 reset
-save v(xtop.ring0) v(xtop.ring4) v(xtop.xcore.vbp) v(band0) v(band1)
+save v(xtop.ring0) v(xtop.ring4) v(xtop.vbp) v(band0) v(band1)
 tran 20p 150n
 rusage time
 
@@ -88,13 +88,13 @@ end
 * vbp carries ripple at twice the ring frequency, so it is averaged
 * over 1 ns windows and compared with its average before the edge.
 
-meas tran vbp_before avg v(xtop.xcore.vbp) from=85n to=95n
+meas tran vbp_before avg v(xtop.vbp) from=85n to=95n
 let vbp_excursion = 0
 let w = 0
 while w < 40
   let t_from = t_edge_v + w*1n
   let t_to = t_from + 1n
-  meas tran vbp_w avg v(xtop.xcore.vbp) from=$&t_from to=$&t_to
+  meas tran vbp_w avg v(xtop.vbp) from=$&t_from to=$&t_to
   if abs(vbp_w - vbp_before) > vbp_excursion
     let vbp_excursion = abs(vbp_w - vbp_before)
   end

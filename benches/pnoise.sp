@@ -21,6 +21,7 @@ Postar pnoise: phase noise at 1 MHz from 800 MHz, an estimate from .noise
 .include ../build/xschem/postar_bias.spice
 .include ../build/xschem/postar_v2i.spice
 .include ../build/xschem/postar_replica.spice
+.include ../build/xschem/postar_start_aid.spice
 .include ../build/xschem/postar_delay_cell.spice
 
 .param vctrl = 0.55
@@ -41,7 +42,8 @@ rcontrol vcs   vctrl 2k noisy=0
 
 xbias    en iref vref vdd 0 postar_bias
 xv2i     vctrl band0 band1 iref en vbn vdd 0 postar_v2i
-xrep     vbn iref vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+xrep     vbn vref band0 band1 en vbp vbpa vbpb replica vdd 0 postar_replica
+xaid     vbn iref vref band0 band1 en replica ready vbp vdd 0 postar_start_aid
 xcell    balance balance balance balance vbn vbp vbpa vbpb vdd 0 postar_delay_cell
 cwiren   vbn   0     30f
 cwirep   vbp   0     30f

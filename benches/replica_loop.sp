@@ -13,6 +13,7 @@ postar replica_loop: phase margin of the replica-bias loop
 .include ../build/xschem/postar_bias.spice
 .include ../build/xschem/postar_v2i.spice
 .include ../build/xschem/postar_replica.spice
+.include ../build/xschem/postar_start_aid.spice
 
 .param vctrl = 0.3
 .param band  = 0
@@ -45,7 +46,8 @@ cwirer  vref  0     20f
 * Block and its load in the macro
 * ----------------------------------------------------------------------------
 
-xdut    vbn iref vref band0 band1 en vbp vbpa vbpb ready vdd 0 postar_replica
+xdut    vbn vref band0 band1 en vbp vbpa vbpb replica vdd 0 postar_replica
+xaid    vbn iref vref band0 band1 en replica ready vbp vdd 0 postar_start_aid
 cready  ready 0     10f
 
 * base segments of the eight ring outputs
@@ -94,7 +96,7 @@ xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
 * Start from the settled state (ready high, start-up aids off), with vbp
 * near its value at each end; a start far from it finds no solution at
 * slow_cold.
-.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xdut.boost)=0 v(xdut.comp_out)=0
+.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xaid.boost)=0 v(xaid.comp_out)=0
 
 .control
 
@@ -116,7 +118,7 @@ foreach end 0 1
   * operating point
   op
   let vbp_v      = v(vbp)
-  let error_v    = v(xdut.replica) - v(vref)
+  let error_v    = v(replica) - v(vref)
   let headroom_v = v(xdut.amp_tail) - @n.xtail.nsg13_lv_nmos[vdss]
   let ready_v    = v(ready)
   let vdd_v      = v(vdd)
@@ -131,14 +133,14 @@ foreach end 0 1
   * replica stage, vref excited
   alter vrefac acmag = 1
   ac dec 20 10 10g
-  let h = v(xdut.replica)/v(vbp)
+  let h = v(replica)/v(vbp)
   set stage_plot = $curplot
   alter vrefac acmag = 0
 
   * amplifier and vbp node, diode current excited
   alter iac acmag = 1u
   ac dec 20 10 10g
-  let a = v(vbp)/v(xdut.replica)
+  let a = v(vbp)/v(replica)
   alter iac acmag = 0
 
   let t     = -{$stage_plot}.h*a

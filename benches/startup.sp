@@ -18,7 +18,7 @@ iunbalance xtop.ring0 0 PWL(0 0 100p {100u*unbalance} 1n {100u*unbalance} 1.1n 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)
+save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)
 
 * band 0 at 0.3 V
 alterparam band=0
@@ -37,7 +37,7 @@ alterparam unbalance=0
 reset
 tran 20p 70n
 rusage time
-wrdata startup_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)
+wrdata startup_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)
 
 * band 3 at 0.8 V
 alterparam band=3
@@ -56,6 +56,6 @@ alterparam unbalance=0
 reset
 tran 20p 70n
 rusage time
-wrdata startup_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)
+wrdata startup_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)
 .endc
 .end

@@ -21,7 +21,7 @@ foreach band 0 1 2 3
     alterparam vctrl_start=$level
     alterparam vctrl_end=$level
     reset
-    save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.xcore.vbp)
+    save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(vdd) v(xtop.vref) v(xtop.vbp)
     save @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm4.nsg13_lv_pmos[vdss]
     save @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm6.nsg13_lv_pmos[vdss]
     save @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vds] @n.xtop.xcore.xring.xstage0.xm8.nsg13_lv_pmos[vdss]
@@ -38,7 +38,7 @@ foreach band 0 1 2 3
         let sw = v(vdd) - v(xtop.vref)
         meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
         meas tran vsw_v avg sw from=15n to=30n
-        meas tran vbp_band0_low_v avg v(xtop.xcore.vbp) from=15n to=30n
+        meas tran vbp_band0_low_v avg v(xtop.vbp) from=15n to=30n
         meas tran load_base_margin_band0_low_v find m_base at=t_cross
       end
     end
@@ -47,7 +47,7 @@ foreach band 0 1 2 3
     if $band = 3
       if $level = 0.8
         meas tran t_cross when v(xtop.ring0)=v(xtop.ring4) rise=4 from=15n
-        meas tran vbp_band3_high_v avg v(xtop.xcore.vbp) from=15n to=30n
+        meas tran vbp_band3_high_v avg v(xtop.vbp) from=15n to=30n
         meas tran load_base_margin_band3_high_v find m_base at=t_cross
         meas tran load_a_margin_band3_high_v find m_a at=t_cross
         meas tran load_b_margin_band3_high_v find m_b at=t_cross

@@ -253,7 +253,7 @@ proc measure_ramp_start {folder} {
         set worst [expr {max($worst, $time)}]
 
         figure vbn_settled_${run}_ns [settled_time $columns v(xtop.vbn) $start 70e-9 80e-9]
-        set ready [first_rise $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}]]
+        set ready [first_rise $times [wave::column $columns v(xtop.ready)] [expr {$supply / 2.0}]]
         figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $start) * 1e9}]
         if {$ready ne ""} {
             figure vbp_error_at_ready_${run}_mv [vbp_error_mv $columns $ready 70e-9 80e-9]
@@ -335,7 +335,7 @@ proc full_swing_time {columns settled start from to} {
 # vbp at a time against its mean over [from, to], in mV
 proc vbp_error_mv {columns at from to} {
     set times [wave::column $columns time]
-    set vbp [wave::column $columns v(xtop.xcore.vbp)]
+    set vbp [wave::column $columns v(xtop.vbp)]
     return [expr {1e3 * ([wave::value_at $times $vbp $at] - [sample_mean $times $vbp $from $to])}]
 }
 
@@ -344,7 +344,7 @@ proc vbp_error_mv {columns at from to} {
 # that of iref.
 proc ready_figures {columns run enable supply from to} {
     set times [wave::column $columns time]
-    set ready [first_rise $times [wave::column $columns v(xtop.xcore.ready)] [expr {$supply / 2.0}]]
+    set ready [first_rise $times [wave::column $columns v(xtop.ready)] [expr {$supply / 2.0}]]
     set release [first_rise $times [wave::column $columns v(xtop.xcore.xring.xkick.released)] [expr {$supply / 2.0}]]
     figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $enable) * 1e9}]
     figure release_${run}_ns [expr {$release eq "" ? 9999.0 : ($release - $enable) * 1e9}]

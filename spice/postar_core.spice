@@ -2,10 +2,10 @@
 * postar_core.spice  ring and replica bias, the drawn core
 * ============================================================================
 
-.subckt postar_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn iref vref band0 band1 en vdd vss
+.subckt postar_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vref band0 band1 en ready vbp replica vdd vss
 
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vbp vbpa vbpb en ready vdd vss postar_ring
-xreplica vbn iref vref band0 band1 en vbp vbpa vbpb ready vdd vss postar_replica
+xreplica vbn vref band0 band1 en vbp vbpa vbpb replica vdd vss postar_replica
 
 * estimated wire loads
 * The bias nets run the length of the four cells, about 200 um each.

@@ -11,7 +11,10 @@ xbias en iref vref vdd vss postar_bias
 xv2i vctrl band0 band1 iref en vbn vdd vss postar_v2i
 
 * ring and replica
-xcore ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vbn iref vref band0 band1 en vdd vss postar_core
+xcore ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vbn vref band0 band1 en ready vbp replica vdd vss postar_core
+
+* replica start-up aid, outside the drawn core
+xaid vbn iref vref band0 band1 en replica ready vbp vdd vss postar_start_aid
 
 * converters
 xconv0 ring0 ring4 en ph0 vdd vss postar_cml2cmos

@@ -300,7 +300,7 @@ proc startup_files {folder run tau ready_at} {
         lappend vdd 1.2
         lappend enable [expr {$time < 2e-9 ? 0.0 : 1.2}]
     }
-    set names [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.xcore.vbp) v(xtop.vref) v(vdd) v(en)]
+    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)]
     write_wave [file join $folder startup_$run.txt] $names [concat [list $t] $outputs [list $ready $released $vbn $vbp $vref $vdd $enable]]
     set t [times 30e-9 10e-12]
     write_wave [file join $folder startup_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
@@ -391,7 +391,7 @@ proc ramp_files {folder run tau supply} {
         lappend vbp [expr {$time < $start + 6e-9 ? 0.412 : 0.400}]
         lappend enable [expr {$supply * min(1.0, $time / 10e-9)}]
     }
-    set names [concat [ring_names xtop.ring] v(xtop.xcore.ready) v(xtop.xcore.vbp) v(xtop.vbn) v(vdd_source) v(en)]
+    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.vbp) v(xtop.vbn) v(vdd_source) v(en)]
     write_wave [file join $folder ramp_$run.txt] $names [concat [list $t] $outputs [list $ready $vbp $vbn $source $enable]]
     set t [times 30e-9 10e-12]
     write_wave [file join $folder ramp_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
