@@ -2,8 +2,8 @@
 * band_search.inc  band and control search for a target frequency
 * ============================================================================
 * Needs target (Hz) and band_now (first band). Each try runs the band at
-* 0.3 V and at 0.8 V from a settled bias, 30 ns each, and takes four periods
-* after 15 ns. A miss moves one band towards the target. Leaves margin,
+* 0.3 V and at 0.8 V from a settled bias, 24 ns each, and takes four periods
+* after 10 ns, which leaves room for 380 MHz. A miss moves one band towards the target. Leaves margin,
 * best_band, best_low, best_high and vstar, the control for the target by
 * linear interpolation, held inside 0.3 to 0.8 V.
 
@@ -25,12 +25,12 @@ while tries < 2
     alterparam vctrl_start = $&vlevel
     alterparam vctrl_end = $&vlevel
     reset
-    tran 20p 30n
+    tran 20p 24n
     rusage time
     let t_first = 0
     let t_last = 0
-    meas tran t_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=15n
-    meas tran t_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=15n
+    meas tran t_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=10n
+    meas tran t_last when v(xtop.ring0)=v(xtop.ring4) rise=5 from=10n
     let f_level[level] = 0
     if t_last > t_first
       let f_level[level] = 4 / (t_last - t_first)

@@ -4,12 +4,12 @@ Postar pushing: supply pushing at 800 MHz
 * ============================================================================
 * Runs at 0.3 V and 0.8 V from band 1 on find the control voltage for 800
 * MHz. The ring then runs there twice from a settled bias, with vdd 25 mV
-* below and 25 mV above the corner's value, and eight periods after 15 ns
+* below and 25 mV above the corner's value, and eight periods after 10 ns
 * give each frequency.
 
 .include macro.inc
 .param enable_start=1
-.ic v(xtop.ring0)=0.7
+.include ring_start.inc
 
 .control
 let target = 800e6
@@ -33,12 +33,12 @@ while side < 2
   let offset = -0.025 + 0.05 * side
   alterparam vdd_offset = $&offset
   reset
-  tran 20p 30n
+  tran 20p 23n
   rusage time
   let t_first = 0
   let t_last = 0
-  meas tran t_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=15n
-  meas tran t_last when v(xtop.ring0)=v(xtop.ring4) rise=9 from=15n
+  meas tran t_first when v(xtop.ring0)=v(xtop.ring4) rise=1 from=10n
+  meas tran t_last when v(xtop.ring0)=v(xtop.ring4) rise=9 from=10n
   let f_supply[side] = 0
   if t_last > t_first
     let f_supply[side] = 8 / (t_last - t_first)

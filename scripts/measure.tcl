@@ -84,9 +84,9 @@ proc measure_tuning {folder} {
     set swing Inf
     for {set band 0} {$band < 4} {incr band} {
         set columns [wave::read [file join $folder tuning_band${band}_0.3.txt]]
-        lassign [ring_segment $columns 15e-9 30e-9] low lowSwing
+        lassign [ring_segment $columns 10e-9 22e-9] low lowSwing
         set columns [wave::read [file join $folder tuning_band${band}_0.8.txt]]
-        lassign [ring_segment $columns 15e-9 30e-9] high highSwing
+        lassign [ring_segment $columns 10e-9 22e-9] high highSwing
         set low [expr {$low / 1e6}]
         set high [expr {$high / 1e6}]
         figure f_low_band${band}_mhz $low
@@ -113,14 +113,14 @@ proc measure_phase {folder} {
     for {set k 0} {$k < 8} {incr k} {
         lappend signals [wave::difference [lindex $outputs $k] [lindex $outputs [expr {($k + 4) % 8}]]]
     }
-    set errors [wave::phase_errors $times $signals 20e-9 45e-9]
+    set errors [wave::phase_errors $times $signals 12e-9 34e-9]
     if {$errors eq ""} {
         set errors [lrepeat 8 999.0]
     }
     for {set k 1} {$k <= 8} {incr k} {
         figure error_${k}_deg [lindex $errors $k-1]
     }
-    lassign [ring_segment $columns 20e-9 45e-9] frequency swing
+    lassign [ring_segment $columns 12e-9 34e-9] frequency swing
     figure freq_point_mhz [expr {$frequency / 1e6}]
 }
 
@@ -189,7 +189,7 @@ proc measure_curves {folder} {
     for {set band 0} {$band < 4} {incr band} {
         foreach control {0.3 0.4 0.5 0.6 0.7 0.8} step {0 1 2 3 4 5} {
             set columns [wave::read [file join $folder curves_band${band}_$control.txt]]
-            lassign [ring_segment $columns 15e-9 25e-9] frequency swing
+            lassign [ring_segment $columns 10e-9 22e-9] frequency swing
             figure f_band${band}_step${step}_mhz [expr {$frequency / 1e6}]
             puts $table [format "%d %.2f %.2f %.1f" $band $control [expr {$frequency / 1e6}] [expr {$swing * 1e3}]]
         }

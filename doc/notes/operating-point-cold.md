@@ -31,3 +31,21 @@ on vbn) then carries almost nothing, because the short device's threshold
 is high, so M14 cannot pull vbp down and the loads stay off. An amplifier
 tail that keeps its current at the bottom of the vbn range is the likely
 fix.
+
+## Source stepping with the reference's nodesets
+
+The decks that start from the operating point now try Newton, gmin
+stepping and source stepping before the 20 ns transient, with the
+reference's settled node voltages as nodesets (those of the bias_start
+deck) and a 200 Gohm shunt on every node, as the replica_loop deck has
+had since its margins were taken. Source stepping then completes at
+slow_cold, and the tuning deck found the ring running in every band
+there (coverage 90.2 MHz, swing 178 mV, hand run of the tuning deck at
+slow_cold). The figures at typical, slow_hot, fast_cold and fast_hot
+did not change (same runs at those corners).
+
+A transient op of 60 ns in place of 20 ns, with no stepping, still left
+the ring stopped at slow_cold in the same deck. Whether the macro has a
+second DC state there or only starts late from a supply step with en
+high is not shown by these runs; the ramp_start row, which is open,
+covers that case.
