@@ -9,7 +9,7 @@ NETLISTS := $(SOURCES:xschem/%.sch=build/xschem/%.spice)
 JOBS     ?= $(shell nproc)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists symbols test typical signoff plots crossings layout_rules clean
+.PHONY: all netlists symbols test typical signoff plots crossings layout_rules layout layout_check core_netlist layout_plot clean
 
 all: netlists
 
@@ -60,6 +60,34 @@ crossings: netlists
 layout_rules:
 	@test -n "$(GDS)" -a -n "$(TOP)" || { echo "usage: make layout_rules GDS=FILE TOP=CELL"; exit 2; }
 	$(PYTHON) scripts/layout_rules.py $(GDS) $(TOP)
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS    := build/layout/postar_core.gds
+CORE_LEAVES := build/xschem/postar_delay_cell.spice build/xschem/postar_kick.spice build/xschem/postar_replica.spice
+
+layout: $(CORE_GDS) build/core/postar_core.spice
+
+$(CORE_GDS): layout/postar_core.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/postar_core.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep -h "core outline" build/layout/magic.log
+	@test -s $@
+
+# LVS netlist of the core; the estimated wire loads stay out, since the
+# layout carries its own
+core_netlist: build/core/postar_core.spice
+
+build/core/postar_core.spice: $(CORE_LEAVES) spice/postar_ring.spice spice/postar_core.spice
+	@mkdir -p build/core
+	cat $(CORE_LEAVES) spice/postar_ring.spice spice/postar_core.spice | grep -v -i '^ *cwire' > $@
+
+layout_check: layout
+	$(MAKE) layout_rules GDS=$(CORE_GDS) TOP=postar_core
 
 clean:
 	rm -rf build
