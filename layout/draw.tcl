@@ -208,15 +208,29 @@ proc place_device {name type wf l stripes gates x y} {
     return [list $width $height $terminals]
 }
 
+proc by_order {order a b} {
+    set i [lsearch -exact $order $a]
+    set j [lsearch -exact $order $b]
+    if {$i < 0} {set i [llength $order]}
+    if {$j < 0} {set j [llength $order]}
+    if {$i != $j} {
+        return [expr {$i - $j}]
+    }
+    return [string compare $a $b]
+}
+
 # ----------------------------------------------------------------------------
 # Cell builder
 # ----------------------------------------------------------------------------
 
 # rows: bottom to top, each {type {device ...}} with device
-#   {name wf l stripes gates}
-# ports: nets that get a full-height column
+#   {name wf l stripes gates ?gap before?}
+# ports: {port {bus heights}}, in the order of their columns; the supplies
+#   also reach the taps
+# order: nets in the order wanted for their tracks, quiet nets between
+#   switching ones to keep the ring's coupling down
 # Returns a dict with width, height and the x of each port column.
-proc build_cell {cell rows ports {extra_width 0}} {
+proc build_cell {cell rows ports order} {
     global grid
     load $cell
     box values 0 0 0 0
@@ -266,7 +280,8 @@ proc build_cell {cell rows ports {extra_width 0}} {
     for {set c 0} {$c <= $nrows} {incr c} {
         set y [expr {$y + $grid(channel_edge)}]
         foreach part {lower upper} {
-            set half($c,$part) [lsort -unique $half($c,$part)]
+            set nets [lsort -unique $half($c,$part)]
+            set half($c,$part) [lsort -command [list by_order $order] $nets]
             foreach net $half($c,$part) {
                 set track($c,$part,$net) $y
                 set y [expr {$y + $grid(track_pitch)}]
@@ -329,7 +344,6 @@ proc build_cell {cell rows ports {extra_width 0}} {
         }
         set width [expr {max($width, $x + $grid(margin))}]
     }
-    set width [expr {$width + $extra_width}]
 
     # Columns: ports, then nets that appear in more than one channel half
     set tracks_of [dict create]
@@ -337,10 +351,7 @@ proc build_cell {cell rows ports {extra_width 0}} {
         lassign [split $key ,] c part net
         dict lappend tracks_of $net [list $c $part]
     }
-    set columns {}
-    foreach net $ports {
-        lappend columns $net
-    }
+    set columns [dict keys $ports]
     foreach net [lsort [dict keys $tracks_of]] {
         if {[llength [dict get $tracks_of $net]] > 1 && $net ni $columns} {
             lappend columns $net
@@ -404,8 +415,14 @@ proc build_cell {cell rows ports {extra_width 0}} {
             lappend ys $ty
             via 3 $cx $ty
         }
-        if {$net in $ports} {
-            lappend ys $rail_bottom $rail_top
+        if {[dict exists $ports $net]} {
+            lappend ys {*}[dict get $ports $net]
+        }
+        if {$net eq "vss"} {
+            lappend ys $rail_bottom
+        }
+        if {$net eq "vdd"} {
+            lappend ys $rail_top
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]

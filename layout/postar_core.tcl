@@ -129,6 +129,42 @@ proc guarded {cell device drain gate source} {
 }
 
 # ----------------------------------------------------------------------------
+# Buses and placement
+# ----------------------------------------------------------------------------
+# Metal5 buses run along the core over the cells. Ring phases lie side by
+# side in order, so that neighbours differ by 45 degrees only.
+
+set bus_order {vss vdd en ready vbn vbp vbpa vbpb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vref band0 band1 replica}
+set ports {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vref band0 band1 en ready vbp replica vdd vss}
+set bus_low 2.0
+set bus_pitch 1.2
+set i 0
+foreach net $bus_order {
+    set bus_y($net) [expr {$bus_low + $i * $bus_pitch}]
+    incr i
+}
+
+# instance  cell  {cell port  core net ...}
+set placement [list \
+    xkick postar_kick {en en ready ready out0 ph0 out1 ph1 out2 ph2 out3 ph3 \
+        out4 ph4 out5 ph5 out6 ph6 out7 ph7 vdd vdd vss vss}]
+for {set k 0} {$k < 4} {incr k} {
+    lappend placement xstage$k postar_delay_cell [list \
+        inp ph[expr {($k + 7) % 8}] vbn vbn inn ph[expr {$k + 3}] vss vss \
+        outp ph$k vdd vdd outn ph[expr {$k + 4}] \
+        vbp vbp vbpa vbpa vbpb vbpb]
+}
+lappend placement xreplica postar_replica {vbn vbn vref vref band0 band0 \
+    band1 band1 en en vbp vbp vbpa vbpa vbpb vbpb replica replica vdd vdd vss vss}
+
+# Each cell port's column reaches the buses of every instance, in map order
+foreach {instance cell map} $placement {
+    foreach {port net} $map {
+        dict lappend reach($cell) $port $bus_y($net)
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Delay cell
 # ----------------------------------------------------------------------------
 
@@ -136,10 +172,11 @@ set cell postar_delay_cell
 set delay [build_cell $cell [list \
     [list nmos [guarded $cell M3 tail vbn vss]] \
     [list nmos [matched $cell pair {M1 inp outn} {M2 inn outp} tail]] \
-    [list pmos [matched $cell load {M4 vbp outn} {M5 vbp outp} vdd]] \
-    [list pmos [matched $cell load_a {M6 vbpa outn} {M7 vbpa outp} vdd]] \
-    [list pmos [matched $cell load_b {M8 vbpb outn} {M9 vbpb outp} vdd]] \
-    ] {inp inn outp outn vbn vbp vbpa vbpb vdd vss}]
+    [list pmos [concat \
+        [matched $cell load {M4 vbp outn} {M5 vbp outp} vdd] \
+        [matched $cell load_a {M6 vbpa outn} {M7 vbpa outp} vdd] \
+        [matched $cell load_b {M8 vbpb outn} {M9 vbpb outp} vdd]]] \
+    ] $reach(postar_delay_cell) {inp vss vbn inn outn tail vdd outp}]
 
 # ----------------------------------------------------------------------------
 # Start kick
@@ -180,7 +217,7 @@ set kick [build_cell $cell [list \
         [single $cell M9 kick_b en vdd] \
         [single $cell M10 kick_b released_b vdd] \
         [single $cell M13 kick kick_b vdd]]] \
-    ] {en ready out0 out1 out2 out3 out4 out5 out6 out7 vdd vss}]
+    ] $reach(postar_kick) {out0 out1 out2 out3 out4 out5 out6 out7}]
 
 # ----------------------------------------------------------------------------
 # Replica
@@ -217,7 +254,7 @@ set replica [build_cell $cell [list \
         {*}[matched $cell amp_load {M9 amp_p amp_p} {M10 amp_n amp_n} vdd] \
         [single $cell M11 vbp amp_p vdd] \
         [single $cell M12 amp_mirror amp_n vdd]]] \
-    ] {vbn vref band0 band1 en vbp vbpa vbpb replica vdd vss}]
+    ] $reach(postar_replica) {}]
 
 # Bias capacitor beside the rows; its plates are joined at the top level
 lassign [size $cell C1] type cap_w cap_l
@@ -237,22 +274,6 @@ dict set replica width [expr {$x2 + 1.0}]
 
 load postar_core
 box values 0 0 0 0
-
-set bus_order {vss en ready vdd ph0 ph4 ph1 ph5 ph2 ph6 ph3 ph7 vbn vbp vbpa vbpb vref band0 band1 replica}
-set ports {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vref band0 band1 en ready vbp replica vdd vss}
-
-# instance  cell  {cell port  core net ...}
-set placement [list \
-    xkick postar_kick {en en ready ready out0 ph0 out1 ph1 out2 ph2 out3 ph3 \
-        out4 ph4 out5 ph5 out6 ph6 out7 ph7 vdd vdd vss vss}]
-for {set k 0} {$k < 4} {incr k} {
-    lappend placement xstage$k postar_delay_cell [list \
-        inp ph[expr {($k + 7) % 8}] inn ph[expr {$k + 3}] \
-        outp ph$k outn ph[expr {$k + 4}] \
-        vbn vbn vbp vbp vbpa vbpa vbpb vbpb vdd vdd vss vss]
-}
-lappend placement xreplica postar_replica {vbn vbn vref vref band0 band0 \
-    band1 band1 en en vbp vbp vbpa vbpa vbpb vbpb replica replica vdd vdd vss vss}
 
 set outline(postar_delay_cell) $delay
 set outline(postar_kick) $kick
@@ -278,20 +299,10 @@ foreach {instance cell map} $placement {
 }
 set core_right [expr {$x - $gap}]
 
-# Bus heights share the band that every cell's columns cover
-set rail_bottom [dict get $delay rail_bottom]
-set bus_low [expr {$rail_bottom + 1.2}]
-set bus_pitch [expr {($low_top - 1.2 - $bus_low) / ([llength $bus_order] - 1)}]
-if {$bus_pitch > 1.2} {
-    set bus_pitch 1.2
-}
-if {$bus_pitch < 0.8} {
-    error "bus band too narrow: pitch $bus_pitch um"
-}
-set i 0
-foreach net $bus_order {
-    set bus_y($net) [expr {$bus_low + $i * $bus_pitch}]
-    incr i
+# Every bus must lie under the top rail of every cell
+set bus_top [expr {$bus_low + ([llength $bus_order] - 1) * $bus_pitch}]
+if {$bus_top > $low_top - 1.2} {
+    error "bus band reaches $bus_top um, above the lowest cell's rail"
 }
 
 # Capacitor plates: bottom plate on vdd, top plate reached on TopMetal1

@@ -389,6 +389,33 @@ proc measure_top {folder} {
 }
 
 # ----------------------------------------------------------------------------
+# core
+# ----------------------------------------------------------------------------
+
+# Frequency of the differential phase 0 over the last 15 ns of the drawn
+# core's run. A ring output that swings less than 100 mV there, or fewer than
+# three edges, means the ring has stopped, and 9999 is printed.
+proc measure_core {folder} {
+    set columns [wave::read [file join $folder core.txt]]
+    set times [wave::column $columns time]
+    set outputs [ring_columns $columns ph]
+    set from 15e-9
+    set to 30e-9
+    set phase0 [wave::difference [lindex $outputs 0] [lindex $outputs 4]]
+    set frequency [wave::frequency [wave::crossings $times $phase0 0.0 rise $from $to]]
+    set swing Inf
+    foreach output $outputs {
+        set swing [expr {min($swing, [wave::swing $times $output $from $to])}]
+    }
+    if {$frequency <= 0 || $swing < 0.1} {
+        figure freq_mhz 9999
+    } else {
+        figure freq_mhz [expr {$frequency / 1e6}]
+    }
+    figure swing_mv [expr {1e3 * $swing}]
+}
+
+# ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
 
