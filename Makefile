@@ -89,5 +89,9 @@ build/core/postar_core.spice: $(CORE_LEAVES) spice/postar_ring.spice spice/posta
 layout_check: layout
 	$(MAKE) layout_rules GDS=$(CORE_GDS) TOP=postar_core
 
+# plot of the drawn core; the PNG is committed
+layout_plot: $(CORE_GDS)
+	$(PYTHON) doc/plots/core_layout.py $(CORE_GDS) doc/img/core_layout.png
+
 clean:
 	rm -rf build

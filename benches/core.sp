@@ -5,7 +5,7 @@ postar core: drawn ring and replica at band 1, 0.55 V
 * The core comes from the configuration, extracted or as its schematic. The
 * reference, V-to-I and start-up aid are the macro's own schematics. Every
 * ring output carries 20 fF for its two converters. The operating point holds
-* stage 0 unbalanced, so the ring runs from the first picosecond.
+* stage 0 unbalanced, so the ring starts at once.
 
 .include ../build/xschem/postar_bias.spice
 .include ../build/xschem/postar_v2i.spice
@@ -50,15 +50,19 @@ cload5 ph5 0 20f
 cload6 ph6 0 20f
 cload7 ph7 0 20f
 
-* stage 0 apart by 0.2 V at the start
-.ic v(ph0)={vdd-0.1} v(ph4)={vdd-0.3}
+* Stage 0 starts 0.1 V apart. With 0.2 V the extracted core's operating
+* point failed at slow_cold in gmin and source stepping.
+.ic v(ph0)={vdd-0.15} v(ph4)={vdd-0.25}
+
+* settled bias, as a hint for the operating point
+.nodeset v(vbn)=0.5 v(vbp)=0.3 v(ready)={vdd} v(vref)={vdd-0.45} v(replica)={vdd-0.45}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vbp) v(vbn)
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vbp) v(vbn) v(ready) v(vref) v(replica) v(iref)
 tran 10p 30n
 rusage time
-wrdata core.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vbp) v(vbn)
+wrdata core.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vbp) v(vbn) v(ready) v(vref) v(replica) v(iref)
 .endc
 .end

@@ -93,13 +93,21 @@ proc interdigitate {source a b units} {
     return [list $stripes $gates]
 }
 
-# Adds a dummy finger at each end of a row of fingers. Where the end stripes
-# sit on the rail the dummies share the diffusion; elsewhere they are devices
-# of their own, close beside it, so that every terminal of a dummy is on the
-# rail and LVS drops it.
+# Adds a dummy finger at each end of an NMOS row of fingers. Where the end
+# stripes sit on vss the dummies share the diffusion; elsewhere they are
+# devices of their own, close beside it, so that every terminal of a dummy is
+# on vss and LVS drops it.
+#
+# PMOS rows get no dummies. Magic gives the whole diffusion of a supply net to
+# the first device on it, and an extracted PMOS with all four terminals on vdd
+# and 1.5 mm of junction perimeter stops ngspice's operating point with NaN at
+# slow_cold.
 proc with_dummies {type name wf l stripes gates} {
     global grid
-    set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    if {$type eq "pmos"} {
+        return [list [list $name $wf $l $stripes $gates]]
+    }
+    set rail vss
     if {[lindex $stripes 0] eq $rail && [lindex $stripes end] eq $rail} {
         set stripes [list $rail {*}$stripes $rail]
         set gates [list $rail {*}$gates $rail]

@@ -249,6 +249,21 @@ case top_fewest_phases {
     }
 }
 
+case core_running_and_stopped {
+    set t [times 30e-9 5e-12]
+    set folder [scratch]
+    write_wave [file join $folder core.txt] [ring_names ph] [linsert [ring_outputs $t 800e6 [lrepeat 8 0.15]] 0 $t]
+    set result [figures {measure_core $folder}]
+    check {[near [dict get $result freq_mhz] 800 0.5]} "frequency [dict get $result freq_mhz]"
+    check {[near [dict get $result swing_mv] 300 1]} "swing [dict get $result swing_mv]"
+
+    set amplitudes [lrepeat 8 0.15]
+    lset amplitudes 5 0.04
+    write_wave [file join $folder core.txt] [ring_names ph] [linsert [ring_outputs $t 800e6 $amplitudes] 0 $t]
+    set result [figures {measure_core $folder}]
+    check {[dict get $result freq_mhz] == 9999} "stopped ring gave [dict get $result freq_mhz]"
+}
+
 case cpu_sum {
     set folder [scratch]
     log_file $folder {1.5 2.25}
