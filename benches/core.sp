@@ -50,9 +50,13 @@ cload5 ph5 0 20f
 cload6 ph6 0 20f
 cload7 ph7 0 20f
 
-* Stage 0 starts 0.1 V apart. With 0.2 V the extracted core's operating
-* point failed at slow_cold in gmin and source stepping.
+* Stage 0 starts 0.1 V apart.
 .ic v(ph0)={vdd-0.15} v(ph4)={vdd-0.25}
+
+* The extracted core's operating point fails at slow_cold in gmin and source
+* stepping, with NaN on every node. 1 Tohm from each node to ground (1 pA at
+* 1 V) lets it converge.
+.option rshunt=1e12
 
 * settled bias, as a hint for the operating point
 .nodeset v(vbn)=0.5 v(vbp)=0.3 v(ready)={vdd} v(vref)={vdd-0.45} v(replica)={vdd-0.45}

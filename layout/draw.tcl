@@ -5,16 +5,16 @@
 # and their source/drain stripes above, PMOS rows the other way round. Each
 # terminal drops on Metal2 into the channel beside its row, where every net
 # has a Metal3 track. Nets with more than one track, and the cell's ports,
-# get a Metal4 column over the whole cell.
+# get a Metal4 column; a port's column reaches up to the core's buses.
 
 # ----------------------------------------------------------------------------
 # Grid and pitches (um)
 # ----------------------------------------------------------------------------
 
 set grid(track_pitch)  0.60
-set grid(track_width)  0.30
+set grid(track_width)  0.20
 set grid(column_pitch) 0.80
-set grid(column_width) 0.30
+set grid(column_width) 0.20
 set grid(channel_edge) 0.70
 set grid(device_gap)   1.00
 set grid(dummy_gap)    0.30
@@ -34,17 +34,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one via of level n (1 to 4) at x y, with end caps on both metals
-proc via {n x y {horizontal 0}} {
-    set lower m$n
-    set upper m[expr {$n + 1}]
+# one via of level n (1 to 4) at x y, with vertical end caps on both metals
+proc via {n x y} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$horizontal} {
-        rect $lower [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-        rect $upper [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    } else {
-        rect $lower [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-        rect $upper [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    foreach layer [list m$n m[expr {$n + 1}]] {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     }
 }
 
@@ -216,6 +210,7 @@ proc place_device {name type wf l stripes gates x y} {
     return [list $width $height $terminals]
 }
 
+# track order: listed nets first, in their order, then the rest by name
 proc by_order {order a b} {
     set i [lsearch -exact $order $a]
     set j [lsearch -exact $order $b]
@@ -246,7 +241,6 @@ proc build_cell {cell rows ports order} {
     # Row outlines and channel occupancy
     set nrows [llength $rows]
     set row_height {}
-    set row_width {}
     for {set r 0} {$r < $nrows} {incr r} {
         lassign [lindex $rows $r] type devices
         set h 0
@@ -413,7 +407,7 @@ proc build_cell {cell rows ports order} {
         rect m3 $x1 [expr {$ty - $half_width}] $x2 [expr {$ty + $half_width}]
     }
 
-    # Columns with their vias; ports run the whole height
+    # Columns with their vias; ports reach their buses, supplies their taps
     set half_column [expr {$grid(column_width) / 2.0}]
     dict for {net cx} $column_x {
         set ys {}

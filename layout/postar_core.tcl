@@ -100,7 +100,7 @@ proc single {cell device drain gate source} {
 }
 
 # Two matched devices in one row, {device gate drain} each, around a shared
-# source, between dummy fingers
+# source, between dummy fingers where they are NMOS
 proc matched {cell name a b source} {
     lassign $a device_a gate_a drain_a
     lassign $b device_b gate_b drain_b
@@ -121,7 +121,7 @@ proc matched {cell name a b source} {
     return [with_dummies $type $name $wf $l $stripes $gates]
 }
 
-# One device between dummy fingers
+# One device between dummy fingers, where it is NMOS
 proc guarded {cell device drain gate source} {
     lassign [size $cell $device] type wf l nf
     lassign [fingers $drain $gate $source $nf] stripes gates
@@ -137,7 +137,7 @@ proc guarded {cell device drain gate source} {
 set bus_order {vss vdd en ready vbn vbp vbpa vbpb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vref band0 band1 replica}
 set ports {ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vref band0 band1 en ready vbp replica vdd vss}
 set bus_low 2.0
-set bus_pitch 1.2
+set bus_pitch 1.6
 set i 0
 foreach net $bus_order {
     set bus_y($net) [expr {$bus_low + $i * $bus_pitch}]
@@ -334,7 +334,7 @@ foreach net $bus_order {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
     set y $bus_y($net)
-    rect m5 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+    rect m5 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     foreach tx [dict get $taps $net] {
         if {$net eq "vdd" && $tx > $cx1} {
             continue
@@ -364,7 +364,6 @@ rect psd [expr {$ring_x2 - 0.18}] $ring_y1 [expr {$ring_x2 + 0.18}] $ring_y2
 rect psc [expr {$ring_x2 - 0.08}] $ring_y1 [expr {$ring_x2 + 0.08}] $ring_y2
 rect m1 [expr {$ring_x2 - 0.15}] $ring_y1 [expr {$ring_x2 + 0.15}] $ring_y2
 stack $ring_x1 $bus_y(vss) 5
-rect m4 [expr {$ring_x1 - 0.19}] [expr {$bus_y(vss) - 0.2}] [expr {$ring_x1 + 0.19}] [expr {$bus_y(vss) + 0.2}]
 
 # Port labels on the buses
 foreach net $ports {
