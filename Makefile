@@ -71,8 +71,11 @@ CORE_LEAVES := build/xschem/postar_delay_cell.spice build/xschem/postar_kick.spi
 
 layout: $(CORE_GDS) build/core/postar_core.spice
 
+# Magic can stop on a script error without a failing exit status, so the old
+# GDS goes first
 $(CORE_GDS): layout/postar_core.tcl layout/draw.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/postar_core.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@grep -h "core outline" build/layout/magic.log
