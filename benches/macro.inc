@@ -3,8 +3,6 @@
 * ============================================================================
 
 .include ../spice/postar_top.spice
-.include ../spice/postar_core.spice
-.include ../spice/postar_ring.spice
 
 * defaults for a run by hand; the corner's values come after these
 .param vddd=1.2

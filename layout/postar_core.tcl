@@ -8,8 +8,8 @@
 # Widths are totals over all fingers, as in the schematics.
 
 set sizes {
-    postar_delay_cell  M1   nmos  96     0.3   16
-    postar_delay_cell  M2   nmos  96     0.3   16
+    postar_delay_cell  M1   nmos  72     0.3   12
+    postar_delay_cell  M2   nmos  72     0.3   12
     postar_delay_cell  M3   nmos  32     0.5   8
     postar_delay_cell  M4   pmos  16     0.5   4
     postar_delay_cell  M5   pmos  16     0.5   4
@@ -50,7 +50,7 @@ set sizes {
     postar_kick        M30  pmos  8      0.13  4
 
     postar_replica     M1   nmos  8      0.5   2
-    postar_replica     M2   nmos  24     0.3   4
+    postar_replica     M2   nmos  18     0.3   3
     postar_replica     M3   pmos  4      0.5   1
     postar_replica     M4   pmos  1.4    0.5   1
     postar_replica     M5   pmos  3.4    0.5   1

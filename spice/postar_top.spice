@@ -31,7 +31,17 @@ xclkgate clk_vco ph0 vddd vss sg13g2_buf_1
 xtie test_out vddd vss sg13g2_tielo
 
 * estimated wire loads
-cwire_iref iref vss 20f
-cwire_vref vref vss 20f
+* Each ring net leaves the drawn core for two converters beside it, about
+* 40 um of Metal2; the wiring inside the core is extracted.
+cwire_iref  iref  vss 20f
+cwire_vref  vref  vss 20f
+cwire_ring0 ring0 vss 5f
+cwire_ring1 ring1 vss 5f
+cwire_ring2 ring2 vss 5f
+cwire_ring3 ring3 vss 5f
+cwire_ring4 ring4 vss 5f
+cwire_ring5 ring5 vss 5f
+cwire_ring6 ring6 vss 5f
+cwire_ring7 ring7 vss 5f
 
 .ends postar_top

@@ -5,17 +5,18 @@ V {}
 S {}
 E {}
 T {postar_delay_cell  differential delay stage of the ring} 0 -560 0 0 0.5 0.5 {}
-T {pair: wide 0.3 um devices sit near weak inversion (gm/Id about 18)
-for gain at balance, and their 29 um2 of gate keeps the offset
-near 0.8 mV at one sigma} 380 -180 0 0 0.25 0.25 {}
+T {pair: wide 0.3 um devices sit near weak inversion for gain at
+balance; 72 um in 12 fingers of 6 um, down from 96 um, because the
+drawn ring nets add about 50 fF each and the extracted core ran
+14 % slow; 22 um2 of gate keeps the offset near 0.9 mV at one sigma} 380 -180 0 0 0.25 0.25 {}
 T {tail: 8 units of the 4 um x 0.5 um vbn unit, 4:1 to the vbn diode;
 L = 0.5 um for output resistance (pushing) and matching} 380 60 0 0 0.25 0.25 {}
 T {loads: base, a and b in 1.00 : 0.35 : 0.85, the band current factors,
 L = 0.5 um so that
 the length mismatch stays below 1 %; band0 puts a on vbp (vbpa),
 band1 puts b on vbp (vbpb), otherwise their gates sit at vdd} 380 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -160 0 0 {name=M1 l=0.3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 1 {name=M2 l=0.3u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -160 0 0 {name=M1 l=0.3u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -160 0 1 {name=M2 l=0.3u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 40 0 0 {name=M3 l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M4 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 1 {name=M5 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -8,7 +8,8 @@ T {postar_replica  replica half cell, amplifier and band switches} -1400 -900 0 
 T {replica: a quarter of one half cell carrying the whole
 tail current, as a fully switched output does; the tail
 equals the vbn diode, input gate tied high; loads M3:M4:M5 =
-4u:1.4u:3.4u, a quarter of the cell loads 16u:5.6u:13.6u} -1400 320 0 0 0.25 0.25 {}
+4u:1.4u:3.4u, a quarter of the cell loads 16u:5.6u:13.6u;
+pair M2 a quarter of the cell pair (18u against 72u)} -1400 320 0 0 0.25 0.25 {}
 T {amplifier: L = 1 um pair in weak inversion at the replica
 level; its tail is a 0.2 um device on vbn, so its current grows
 faster than the load current (x19 from 30 to 220 uA): the
@@ -37,7 +38,7 @@ C {lab_pin.sym} -1220 200 0 0 {name=l1 lab=vbn}
 C {lab_pin.sym} -1180 170 0 1 {name=l2 lab=replica_tail}
 C {lab_pin.sym} -1180 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -1180 200 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1200 0 0 0 {name=M2 l=0.3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 0 0 0 {name=M2 l=0.3u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1220 0 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -1180 -30 0 1 {name=l6 lab=replica}
 C {lab_pin.sym} -1180 30 0 1 {name=l7 lab=replica_tail}
