@@ -25,13 +25,14 @@ build/xschem/%.spice: xschem/%.sch
 symbols: $(SOURCES)
 	tclsh xschem/make_symbols.tcl $(SOURCES)
 
-test: netlists
+# the drawn core and its own layout rule check come with the tests
+test: netlists layout_check
 	tclsh tests/run.tcl
 
 typical: netlists
 	signoff sim signoff/postar.toml top --corner typical -j $(JOBS)
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/postar.toml -j $(JOBS)
 
 # datasheet curves from the curves deck at typical; the PNGs are committed
@@ -81,13 +82,12 @@ $(CORE_GDS): layout/postar_core.tcl layout/draw.tcl
 	@grep -h "core outline" build/layout/magic.log
 	@test -s $@
 
-# LVS netlist of the core; the estimated wire loads stay out, since the
-# layout carries its own
+# LVS netlist of the core, which the macro rows simulate as extracted
 core_netlist: build/core/postar_core.spice
 
 build/core/postar_core.spice: $(CORE_LEAVES) spice/postar_ring.spice spice/postar_core.spice
 	@mkdir -p build/core
-	cat $(CORE_LEAVES) spice/postar_ring.spice spice/postar_core.spice | grep -v -i '^ *cwire' > $@
+	cat $(CORE_LEAVES) spice/postar_ring.spice spice/postar_core.spice > $@
 
 layout_check: layout
 	$(MAKE) layout_rules GDS=$(CORE_GDS) TOP=postar_core

@@ -12,7 +12,6 @@ postar replica_loop: phase margin of the replica-bias loop
 
 .include ../build/xschem/postar_bias.spice
 .include ../build/xschem/postar_v2i.spice
-.include ../build/xschem/postar_replica.spice
 .include ../build/xschem/postar_start_aid.spice
 
 .param vctrl = 0.3
@@ -43,45 +42,23 @@ vrefac  vrefb vref  dc 0 ac 0
 cwirer  vref  0     20f
 
 * ----------------------------------------------------------------------------
-* Block and its load in the macro
+* Drawn core and start-up aid
 * ----------------------------------------------------------------------------
+* The core is simulated as extracted, so vbp, vbpa and vbpb carry every
+* ring load gate and their drawn wiring. At the operating point the ring
+* sits at balance, and each output carries its converters' inputs.
 
-xdut    vbn vref band0 band1 en vbp vbpa vbpb replica vdd 0 postar_replica
+xcore   ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vref band0 band1 en ready vbp replica vdd 0 postar_core
 xaid    vbn iref vref band0 band1 en replica ready vbp vdd 0 postar_start_aid
 cready  ready 0     10f
-
-* base segments of the eight ring outputs
-xbase1  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase2  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase3  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase4  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase5  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase6  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase7  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xbase8  vdd vbp  vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-cwire   vbp 0    30f
-
-* segments a
-xsega1  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega2  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega3  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega4  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega5  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega6  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega7  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-xsega8  vdd vbpa vdd vdd sg13_lv_pmos w=5.6u l=0.5u ng=2
-cwirea  vbpa 0   20f
-
-* segments b
-xsegb1  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb2  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb3  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb4  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb5  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb6  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb7  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-xsegb8  vdd vbpb vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=4
-cwireb  vbpb 0   20f
+cph0    ph0   0     20f
+cph1    ph1   0     20f
+cph2    ph2   0     20f
+cph3    ph3   0     20f
+cph4    ph4   0     20f
+cph5    ph5   0     20f
+cph6    ph6   0     20f
+cph7    ph7   0     20f
 
 * Copy of the amplifier tail (M6) at the same gate voltage, for its Vdsat.
 * Its drain follows vbn through the VCVS, so it takes no diode current.
@@ -119,7 +96,7 @@ foreach end 0 1
   op
   let vbp_v      = v(vbp)
   let error_v    = v(replica) - v(vref)
-  let headroom_v = v(xdut.amp_tail) - @n.xtail.nsg13_lv_nmos[vdss]
+  let headroom_v = v(xcore.xreplica.amp_tail) - @n.xtail.nsg13_lv_nmos[vdss]
   let ready_v    = v(ready)
   let vdd_v      = v(vdd)
   set vbp_s      = "$&vbp_v"

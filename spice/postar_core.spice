@@ -7,11 +7,4 @@
 xring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vbn vbp vbpa vbpb en ready vdd vss postar_ring
 xreplica vbn vref band0 band1 en vbp vbpa vbpb replica vdd vss postar_replica
 
-* estimated wire loads
-* The bias nets run the length of the four cells, about 200 um each.
-cwire_vbn  vbn  vss 30f
-cwire_vbp  vbp  vss 30f
-cwire_vbpa vbpa vss 20f
-cwire_vbpb vbpb vss 20f
-
 .ends postar_core

@@ -15,16 +15,4 @@ xstage3 ph2 ph6 ph3 ph7 vbn vbp vbpa vbpb vdd vss postar_delay_cell
 * start kick
 xkick en ready ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss postar_kick
 
-* estimated wire loads
-* Each ring net runs from one cell to the next and to two converters, about
-* 80 um of Metal2, until the core is drawn and extracted.
-cwire0 ph0 vss 10f
-cwire1 ph1 vss 10f
-cwire2 ph2 vss 10f
-cwire3 ph3 vss 10f
-cwire4 ph4 vss 10f
-cwire5 ph5 vss 10f
-cwire6 ph6 vss 10f
-cwire7 ph7 vss 10f
-
 .ends postar_ring
