@@ -49,3 +49,14 @@ the ring stopped at slow_cold in the same deck. Whether the macro has a
 second DC state there or only starts late from a supply step with en
 high is not shown by these runs; the ramp_start row, which is open,
 covers that case.
+
+In the cover800 set at slow_cold, source stepping failed in 5 of the 30
+samples (seed 2 among them), and the transient op then ended with the
+ring stopped. A 300 ns run of sample 2 from there (band 2, 0.3 V) showed
+no DC state at all but a cycle: the replica output swung between 0.1 and
+1.04 V, vbp between 0.51 and 0.65 V, the ring started and stopped, and
+ready fell and rose again about 100 ns in. The first-cut start-up aid
+boosts vbp whenever ready is low and its ready is not latched, so the
+aid and the replica loop can take turns. This is open (dc_state_cold on
+the pending list); the aid's redesign with a latched ready is the fix
+the plan gives.
