@@ -34,6 +34,11 @@ vtail  tail 0 0.25
 vdrain drain 0 0.7
 xota   drain vref tail 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 
+* The 100 us ramp stops with "timestep too small" on en at 1.32 V and
+* -40 C under the macro decks' relative tolerance of 1e-3, so this cheap
+* deck keeps 1e-4.
+.option reltol=1e-4
+
 * The forced-on run starts from these node voltages with the supply already
 * up. They only seed the operating point and are ignored once the ramp runs
 * start from 0 V.

@@ -1,12 +1,12 @@
 Postar loads: load headroom of one cell at balance, both ends of the range
 * ============================================================================
-* loads.sp  load Vsd - Vdsat at balance, band 0 low and band 3 high
+* loads.sp  load depth in triode at balance, band 0 low and band 3 high
 * ============================================================================
 * The drawn core is simulated as extracted, where the devices lose their
 * schematic names, so the loads' headroom is read here on the schematic
 * cell with its inputs and outputs joined (the ring's balance point), fed
-* by the macro's reference, V-to-I, replica and start-up aid. A margin is
-* Vsd - Vdsat, negative in triode.
+* by the macro's reference, V-to-I, replica and start-up aid. The depth in
+* triode is Vdsat - Vsd of a load, positive in triode.
 
 .include ../build/xschem/postar_bias.spice
 .include ../build/xschem/postar_v2i.spice
@@ -53,17 +53,17 @@ foreach end 0 1
   reset
   op
   let vbp_v = v(vbp)
-  let base = abs(@n.xcell.xm4.nsg13_lv_pmos[vds]) - abs(@n.xcell.xm4.nsg13_lv_pmos[vdss])
-  let seg_a = abs(@n.xcell.xm6.nsg13_lv_pmos[vds]) - abs(@n.xcell.xm6.nsg13_lv_pmos[vdss])
-  let seg_b = abs(@n.xcell.xm8.nsg13_lv_pmos[vds]) - abs(@n.xcell.xm8.nsg13_lv_pmos[vdss])
+  let base = abs(@n.xcell.xm4.nsg13_lv_pmos[vdss]) - abs(@n.xcell.xm4.nsg13_lv_pmos[vds])
+  let seg_a = abs(@n.xcell.xm6.nsg13_lv_pmos[vdss]) - abs(@n.xcell.xm6.nsg13_lv_pmos[vds])
+  let seg_b = abs(@n.xcell.xm8.nsg13_lv_pmos[vdss]) - abs(@n.xcell.xm8.nsg13_lv_pmos[vds])
   if $end = 0
     echo "vbp_band0_low_v = $&vbp_v"
-    echo "load_base_margin_band0_low_v = $&base"
+    echo "triode_base_band0_low_v = $&base"
   else
     echo "vbp_band3_high_v = $&vbp_v"
-    echo "load_base_margin_band3_high_v = $&base"
-    echo "load_a_margin_band3_high_v = $&seg_a"
-    echo "load_b_margin_band3_high_v = $&seg_b"
+    echo "triode_base_band3_high_v = $&base"
+    echo "triode_a_band3_high_v = $&seg_a"
+    echo "triode_b_band3_high_v = $&seg_b"
   end
 end
 rusage time

@@ -43,54 +43,67 @@ crossings configuration beside the sign-off configuration and run by
 2. Results
 ==========
 
-Each block's shortest bench was run once at each crossing on the schematic,
-by ``make crossings`` on the design of the commit that adds this page. The
-bias reference is held by bias_start, the replica loop by replica_loop, and
-the V-to-I, ring, kick and converters together by top, which starts the
-whole macro from en. The table gives the figures.
+Each block's shortest bench was run once at each crossing by ``make
+crossings``, on the design of the commit that adds these figures: the
+drawn core as extracted, the other blocks as schematics, and the rebuilt
+reference. The bias reference is held by bias_start, the replica loop by
+replica_loop, and the V-to-I, ring, kick and converters together by top,
+which starts the whole macro from en. The table gives the figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - bias_start ratio
+     - bias_start settling (ns)
      - replica_loop margin (deg)
      - top, band 1 at 0.55 V (MHz)
      - top, band 3 at 0.8 V (MHz)
      - top phases
    * - slow_cold_high
      - 1.00
-     - 53.0
-     - 842.6
-     - 1431.4
+     - 20.9
+     - 46.6
+     - 847.7
+     - 1834.2
      - 8
    * - fast_hot_low
      - 1.00
-     - 64.8
-     - 723.0
-     - 1091.5
+     - 14.6
+     - 73.0
+     - 837.8
+     - 1160.2
      - 8
    * - typical_rc_slow
      - 1.00
-     - 64.7
-     - 774.6
-     - 1296.7
+     - 21.1
+     - 63.5
+     - 786.1
+     - 1491.3
      - 8
    * - typical_rc_fast
      - 1.00
-     - 63.6
-     - 823.6
-     - 1371.8
+     - 13.4
+     - 64.0
+     - 832.5
+     - 1480.5
      - 8
 
 3. Misses
 =========
 
 At fast_hot_low, in band 3 at 0.8 V, the replica does not regulate. vbp sits
-at 0.082 V, the replica output lies 106 mV below vref and the loop gain is
-5.5 dB, so the 118 degrees that replica_loop computes at that end are not
-the margin of a working loop. The band 0 end (64.8 degrees) sets the
-printed figure. The loads run out of range there, as they do at slow_hot
-in the sign-off corners. The case is listed in the pending list and is not
-mended yet. The startup, tuning and supply benches were not run at the
-crossings.
+at 0.081 V, the replica output lies 139 mV below vref, the amplifier's tail
+has no headroom left (-0.10 V) and the loop gain is 3.6 dB, so the 135
+degrees that replica_loop computes at that end are not the margin of a
+working loop. The band 0 end (73.0 degrees) sets the printed figure. The
+loads run out of range there, as they do at slow_hot in the sign-off
+corners. The case is listed in the pending list and is not mended yet.
+
+At slow_cold_high the replica loop keeps 46.6 degrees at the band 0 end,
+1.6 degrees above the specification's 45.
+
+The bias_start deck first stopped at slow_cold_high with "timestep too
+small" on en in its 100 us ramp, under the relative tolerance of 1e-3 that
+the macro decks now use; the deck keeps 1e-4 and then passes. The startup,
+tuning and supply benches were not run at the crossings.

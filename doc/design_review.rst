@@ -84,7 +84,8 @@ severity, the fix or the reason for none, and the run that covers it.
      - No configuration runs drc, lvs or pex on the drawn core.
      - moderate
      - The drawn core gets a configuration of kind analog of its own.
-     - not built yet (the core is not drawn), listed as pending
+     - signoff/core.toml: drc, lvs, pex and the core_frequency row on the
+       drawn core, with the planted layout fault caught by lvs
    * - C1
      - en rises after a long idle time with the offset filter discharged.
        In band 0 at 0.3 V the offset is most of the tail current, so the
@@ -125,13 +126,17 @@ severity, the fix or the reason for none, and the run that covers it.
      - serious
      - A pull-down on an iref-fed comparator sinks 10 uA from vbp while
        the replica output lies 0.17 to 0.31 V below vref, and is idle in
-       regulation. The tuning deck now runs at fast_cold. At slow_cold the
-       bias is still coming up when the decks' 20 ns transient operating
-       point ends, so the ring is not running there yet. An amplifier tail
-       from the iref diode cost up to 40 degrees of phase margin in band 0
-       (design notes, replica pull-down).
-     - tuning at every corner, replica_loop, mismatch sets at slow_cold
-       (pending list)
+       regulation. The tuning deck now runs at fast_cold. The decks solve
+       their operating point by source stepping from the reference's
+       nodesets, and then find the running bias at slow_cold too (tuning,
+       cover800 and phase met there). From a supply step with en high a
+       transient op of 60 ns still leaves the ring stopped at slow_cold,
+       and with the first-cut start-up aid the replica loop was seen to
+       cycle in one mismatch sample, so one DC state is not shown there.
+       An amplifier tail from the iref diode cost up to 40 degrees of
+       phase margin in band 0 (design notes, replica pull-down).
+     - tuning at every corner, replica_loop, mismatch sets at slow_cold;
+       dc_state_cold on the pending list
    * - R11
      - A 10 ns vdd ramp with en tied high raised ready at 11 ns with vbp
        near vdd, and the ring ran only about 90 ns after the ramp.

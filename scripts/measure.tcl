@@ -345,7 +345,7 @@ proc vbp_error_mv {columns at from to} {
 proc ready_figures {columns run enable supply from to} {
     set times [wave::column $columns time]
     set ready [first_rise $times [wave::column $columns v(xtop.ready)] [expr {$supply / 2.0}]]
-    set release [first_rise $times [wave::column $columns v(xtop.xcore.xring.xkick.released)] [expr {$supply / 2.0}]]
+    set release [first_rise $times [wave::column $columns v(xtop.xcore.xring_xkick_released)] [expr {$supply / 2.0}]]
     figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $enable) * 1e9}]
     figure release_${run}_ns [expr {$release eq "" ? 9999.0 : ($release - $enable) * 1e9}]
     if {$ready eq ""} {

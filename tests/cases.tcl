@@ -315,7 +315,7 @@ proc startup_files {folder run tau ready_at} {
         lappend vdd 1.2
         lappend enable [expr {$time < 2e-9 ? 0.0 : 1.2}]
     }
-    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)]
+    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.xcore.xring_xkick_released) v(xtop.vbn) v(xtop.vbp) v(xtop.vref) v(vdd) v(en)]
     write_wave [file join $folder startup_$run.txt] $names [concat [list $t] $outputs [list $ready $released $vbn $vbp $vref $vdd $enable]]
     set t [times 30e-9 10e-12]
     write_wave [file join $folder startup_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]

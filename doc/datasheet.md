@@ -13,8 +13,10 @@ adds a band offset from the bias reference, and band0 and band1 scale both
 the current and the load width. Eight CML-to-CMOS converters give
 rail-to-rail phases.
 
-Every figure in this datasheet comes from the schematic with estimated wire
-loads. The core is not drawn yet.
+The core (the four delay cells, the kick and the replica) is drawn, and
+every figure in this datasheet comes from it as extracted, with the
+reference, the V-to-I, the start-up aid and the converters as transistor
+schematics.
 
 ## 2 Pins
 
@@ -46,33 +48,33 @@ Each band scales the tail current and the load width by the same factor.
 
 ## 4 Performance
 
-The table gives the figures of the CI sign-off run named in the README, at
-each corner, against the specification's limits.
-
-All figures come from the schematic, in the CI run named in the README
-(`.ci/run` on commit b5c14a8). A row marked open is not met yet.
+The table gives the figures of the CI sign-off run named in the README
+(`.ci/run` on commit __COMMIT__), at each corner, against the
+specification's limits. A row marked open is not met yet.
 
 | Parameter | Condition | Limit | typical | Worst corner | Status |
 |---|---|---|---|---|---|
-| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 805.5 MHz | | met |
+| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 807.2 MHz | | met |
 | Phases in ring order | every corner, 10 fF | 8 | 8 | 8 | met |
-| Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 117 MHz | 60 MHz at slow_hot; none at slow_cold | open |
-| Tuning ratio f(0.8 V)/f(0.3 V) | band 0 | | 1.77 | 1.61 at fast_hot | |
-| Ring swing | every output | at least 300 mV | 203 mV | 195 mV at fast_cold; none at slow_cold | open |
-| Supply pushing | 800 MHz | at most 80 MHz/V | 281 MHz/V | 427 MHz/V at slow_hot | open |
+| Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 117 MHz | 55 MHz at slow_hot | met |
+| Ring swing | every output | at least 300 mV | 189 mV | 171 mV at slow_cold | open |
+| Coverage of 800 MHz, 30 mismatch samples | slow_cold | every sample | | 64.8 MHz least margin | met |
+| Adjacent-phase error, 30 mismatch samples | 800 MHz, slow_cold | at most 1 deg sigma | | 0.65 deg sigma (phase 1) | met |
+| Supply pushing | 800 MHz | at most 80 MHz/V | 288 MHz/V | 390 MHz/V at slow_hot | open |
 | Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | none | none at every corner | open |
 | Start-up from a 10 ns supply ramp | en tied to vdd through 10 kohm | at most 50 ns | none | none at every corner | open |
-| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | 32.0 ns | 38.6 ns at slow_cold | met |
-| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.77 mW | | met |
-| Replica loop phase margin | both ends of the current | at least 45 deg | 64.3 deg | 56.2 deg at fast_cold | met |
+| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | 32.8 ns | 40.6 ns at slow_cold | met |
+| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.62 mW | | met |
+| Replica loop phase margin | both ends of the current | at least 45 deg | 63.8 deg | 54.2 deg at fast_cold | met |
 | Reference after a supply ramp | over forced-on | at least 0.95 | 1.00 | 1.00 | met |
 | Vsw against the supply | 25 mV steps | at most 2 %/V | 0.41 %/V | 1.57 %/V at slow_cold | met |
-| V-to-I current against the supply | 25 mV steps, every band | at most 4 %/V | 36.7 %/V | 67.2 %/V at slow_hot | open |
+| V-to-I current against the supply | 25 mV steps, every band | at most 4 %/V | 36.6 %/V | 67.2 %/V at slow_hot | open |
 | Phase noise, estimate | 1 MHz from 800 MHz | at most -92 dBc/Hz | -79.1 dBc/Hz | | stretch |
 
-At slow_cold the reference and the V-to-I are still coming up when the
-decks' transient operating point ends, so the decks that start from it
-give no value there (design notes, replica pull-down).
+At the top of band 3 the loads' gate bias vbp falls to about 0.07 V at
+slow_hot (loads deck), below the 0.12 V that the amplifier's output device
+needs (Postar architecture, section 3), and the replica stops regulating there at the
+fast_hot_low crossing (Postar benches at the crossings, section 3).
 
 ## 5 Curves
 
@@ -90,14 +92,31 @@ same run (doc/plots/swing.gp).
 
 ![Ring swing at typical](img/swing_typical.png)
 
-## 6 Start-up
+## 6 Layout
+
+The core is drawn in Magic by layout/postar_core.tcl from a size table that
+matches the schematics, and measures 178.2 um x 60.0 um. The kick, the four
+delay cells and the replica with its 20 um x 20 um MIM capacitor sit side
+by side, with the ring, bias and control nets on Metal5 buses along the
+core, and one p+ guard ring around it. Each pair is interdigitated by finger
+(ABBA) with a dummy finger at each NMOS row end, and the loads of a cell
+share one row. The worst N+ area lies 9.19 um from a substrate tie (LU.b
+asks for 20 um). The core passes the kit's DRC and matches its schematic in
+LVS, and its extraction carries 647 fF of wiring, about 50 fF on each ring
+net, which is why the pair was narrowed from 96 um to 72 um.
+
+![Drawn core](img/core_layout.png)
+
+## 7 Start-up
 
 en low holds vbn and vbp at vss, so every output sits at vdd. When en rises,
 the reference, the V-to-I and the replica settle, and the kick holds out0 low
-and out4 high until the replica's ready output rises. The kick is then
-released and latched off until en falls.
+and out4 high until ready rises. ready comes from the start-up aid
+(postar_start_aid, a leaf outside the drawn core), which also presets vbp
+while ready is low. The kick is then released and latched off until en
+falls.
 
 While the replica output lies more than 0.17 to 0.31 V below vref, a
-pull-down in the replica sinks about 10 uA from vbp. It is idle in
+pull-down in the start-up aid sinks about 10 uA from vbp. It is idle in
 regulation, removes the stopped state with vbp near vdd, and brings vbp
 back after the jump of a band change.

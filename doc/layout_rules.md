@@ -14,8 +14,10 @@ mapping table for SG13 lists only the metals and vias.
 make layout_rules GDS=build/FILE.gds TOP=CELL
 ```
 
-The check is not yet part of CI or of the sign-off configuration, because
-the core it guards is not drawn yet.
+`make layout_check` draws the core and runs the script on it, and `make
+test` (which CI runs) depends on it, so a violation fails CI. On the drawn
+core the worst N+ area lies 9.19 um from a tie, with no LU.b and no
+wide-line spacing violation.
 
 ## 2 LU.b
 
