@@ -6,7 +6,7 @@
 
 set terminal pngcairo size 640,420 font "DejaVu Sans,10"
 set output output
-set title "Postar ring swing, schematic, typical (tt, 1.20 V, 27 C)"
+set title "Postar ring swing, extracted core, typical (tt, 1.20 V, 27 C)"
 set xlabel "vctrl (V)"
 set ylabel "smallest peak-to-peak swing of the eight outputs (mV)"
 set xrange [0.28:0.82]

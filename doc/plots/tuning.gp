@@ -6,7 +6,7 @@
 
 set terminal pngcairo size 640,420 font "DejaVu Sans,10"
 set output output
-set title "Postar tuning curves, schematic, typical (tt, 1.20 V, 27 C)"
+set title "Postar tuning curves, extracted core, typical (tt, 1.20 V, 27 C)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set xrange [0.28:0.82]

@@ -79,11 +79,11 @@ fast_hot_low crossing (Postar benches at the crossings, section 3).
 ## 5 Curves
 
 Frequency against control in every band at typical, from the curves deck
-(`make plots`, which runs it with `signoff sim` on commit 138ee3a's blocks
-and draws the curves with doc/plots/tuning.gp). The shaded band is the 700 to
-900 MHz range. The point at band 0, 0.6 V is missing: its operating point
-came out in the DC state with vbp near vdd, and the ring did not run (design
-notes, cold operating point).
+(`make plots`, which runs it with `signoff sim` on the blocks of commit
+98967a1, the core extracted, and draws the curves with doc/plots/tuning.gp).
+The shaded band is the 700 to 900 MHz range. Every point ran, band 0 at
+0.6 V too, which came out stopped before the decks solved their operating
+point by source stepping.
 
 ![Tuning curves at typical](img/tuning_typical.png)
 
