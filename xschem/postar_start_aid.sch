@@ -25,17 +25,6 @@ T {floor: while boost is high vbp
 is pulled up to vbn less one
 threshold, which helps most at
 the top of band 3} 1600 320 0 0 0.25 0.25 {}
-T {ready comparator: the 1:2 pair sets ready once replica falls
-below vref + 30 to 65 mV (low to high load current, cold to hot);
-M30/M31 add 1.5 units on the vref side while comp_level is high,
-so ready falls only 8 to 15 mV higher. M31 takes comp_level, not
-ready: the fast ready edge, coupled into comp_out at sub-uA bias,
-made ready glitch at slow_cold. M34 holds comp_out high while en
-is low. comp_out cannot fall below the pair's tail node, so M62
-and its weak load M63 restore a logic level; M64 holds it low
-while en is low, which also keeps ready low} 2000 420 0 0 0.25 0.25 {}
-T {ready = comp_level, buffered
-boost = en and not ready} 3100 320 0 0 0.25 0.25 {}
 T {pull-down: M83:M84 = 8:1 on the iref tail M82. The narrow M84 runs in
 strong inversion, so the comparator trips only when the replica output
 lies 0.17 to 0.31 V below vref (DC sweep over the corners), and M89 then
@@ -80,7 +69,7 @@ C {lab_pin.sym} 1280 -250 0 0 {name=l75 lab=boost_n}
 C {lab_pin.sym} 1320 -280 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 1320 -220 0 1 {name=l77 lab=boost_n}
 C {lab_pin.sym} 1320 -250 0 1 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M20 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -250 0 0 {name=M20 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -250 0 0 {name=l79 lab=boost_n}
 C {lab_pin.sym} 1120 -280 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 1120 -220 0 1 {name=l81 lab=boost_p}
@@ -115,46 +104,6 @@ C {lab_pin.sym} 1680 200 0 0 {name=l103 lab=vbn}
 C {lab_pin.sym} 1720 170 0 1 {name=l104 lab=floor}
 C {lab_pin.sym} 1720 230 0 1 {name=l105 lab=vbp}
 C {lab_pin.sym} 1720 200 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 300 0 0 {name=l107 lab=vbn}
-C {lab_pin.sym} 2320 270 0 1 {name=l108 lab=comp_tail}
-C {lab_pin.sym} 2320 330 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 2320 300 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M28 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 100 0 0 {name=l111 lab=replica}
-C {lab_pin.sym} 2120 70 0 1 {name=l112 lab=comp_p}
-C {lab_pin.sym} 2120 130 0 1 {name=l113 lab=comp_tail}
-C {lab_pin.sym} 2120 100 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=M29 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 100 0 0 {name=l115 lab=vref}
-C {lab_pin.sym} 2320 70 0 1 {name=l116 lab=comp_out}
-C {lab_pin.sym} 2320 130 0 1 {name=l117 lab=comp_tail}
-C {lab_pin.sym} 2320 100 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=M30 l=1u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 200 0 0 {name=l119 lab=vref}
-C {lab_pin.sym} 2520 170 0 1 {name=l120 lab=comp_hyst}
-C {lab_pin.sym} 2520 230 0 1 {name=l121 lab=comp_tail}
-C {lab_pin.sym} 2520 200 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 0 0 0 {name=l123 lab=comp_level}
-C {lab_pin.sym} 2520 -30 0 1 {name=l124 lab=comp_out}
-C {lab_pin.sym} 2520 30 0 1 {name=l125 lab=comp_hyst}
-C {lab_pin.sym} 2520 0 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M32 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2080 -200 0 0 {name=l127 lab=comp_p}
-C {lab_pin.sym} 2120 -230 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 2120 -170 0 1 {name=l129 lab=comp_p}
-C {lab_pin.sym} 2120 -200 0 1 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=M33 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 -200 0 0 {name=l131 lab=comp_p}
-C {lab_pin.sym} 2320 -230 0 1 {name=l132 lab=vdd}
-C {lab_pin.sym} 2320 -170 0 1 {name=l133 lab=comp_out}
-C {lab_pin.sym} 2320 -200 0 1 {name=l134 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -200 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 -200 0 0 {name=l135 lab=en}
-C {lab_pin.sym} 2520 -230 0 1 {name=l136 lab=vdd}
-C {lab_pin.sym} 2520 -170 0 1 {name=l137 lab=comp_out}
-C {lab_pin.sym} 2520 -200 0 1 {name=l138 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 100 0 0 {name=l139 lab=en}
 C {lab_pin.sym} 3120 70 0 1 {name=l140 lab=en_b}
@@ -165,26 +114,6 @@ C {lab_pin.sym} 3080 -100 0 0 {name=l143 lab=en}
 C {lab_pin.sym} 3120 -130 0 1 {name=l144 lab=vdd}
 C {lab_pin.sym} 3120 -70 0 1 {name=l145 lab=en_b}
 C {lab_pin.sym} 3120 -100 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3380 100 0 0 {name=l147 lab=comp_level}
-C {lab_pin.sym} 3420 70 0 1 {name=l148 lab=ready_b}
-C {lab_pin.sym} 3420 130 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 3420 100 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 100 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3580 100 0 0 {name=l151 lab=ready_b}
-C {lab_pin.sym} 3620 70 0 1 {name=l152 lab=ready}
-C {lab_pin.sym} 3620 130 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 3620 100 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -100 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3380 -100 0 0 {name=l155 lab=comp_level}
-C {lab_pin.sym} 3420 -130 0 1 {name=l156 lab=vdd}
-C {lab_pin.sym} 3420 -70 0 1 {name=l157 lab=ready_b}
-C {lab_pin.sym} 3420 -100 0 1 {name=l158 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -100 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3580 -100 0 0 {name=l159 lab=ready_b}
-C {lab_pin.sym} 3620 -130 0 1 {name=l160 lab=vdd}
-C {lab_pin.sym} 3620 -70 0 1 {name=l161 lab=ready}
-C {lab_pin.sym} 3620 -100 0 1 {name=l162 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 100 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 100 0 0 {name=l163 lab=en_b}
 C {lab_pin.sym} 3920 70 0 1 {name=l164 lab=boost}
@@ -255,21 +184,6 @@ C {lab_pin.sym} 6480 -250 0 0 {name=l243 lab=estimate}
 C {lab_pin.sym} 6520 -280 0 1 {name=l244 lab=ceiling_tail}
 C {lab_pin.sym} 6520 -220 0 1 {name=l245 lab=boost_p}
 C {lab_pin.sym} 6520 -250 0 1 {name=l246 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 -200 0 0 {name=l263 lab=comp_out}
-C {lab_pin.sym} 2820 -230 0 1 {name=l264 lab=vdd}
-C {lab_pin.sym} 2820 -170 0 1 {name=l265 lab=comp_level}
-C {lab_pin.sym} 2820 -200 0 1 {name=l266 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=M63 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 100 0 0 {name=l267 lab=vbn}
-C {lab_pin.sym} 2820 70 0 1 {name=l268 lab=comp_level}
-C {lab_pin.sym} 2820 130 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} 2820 100 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=M64 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 300 0 0 {name=l271 lab=en_b}
-C {lab_pin.sym} 2820 270 0 1 {name=l272 lab=comp_level}
-C {lab_pin.sym} 2820 330 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 2820 300 0 1 {name=l274 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 7000 -450 0 0 {name=M65 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6980 -450 0 0 {name=lM65g lab=band0_b}
 C {lab_pin.sym} 7020 -480 0 1 {name=lM65s lab=vdd}
@@ -335,3 +249,290 @@ C {lab_pin.sym} 8180 -100 0 0 {name=lM90g lab=iref}
 C {lab_pin.sym} 8220 -130 0 1 {name=lM90d lab=down_s}
 C {lab_pin.sym} 8220 -70 0 1 {name=lM90s lab=vss}
 C {lab_pin.sym} 8220 -100 0 1 {name=lM90b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 300 0 0 {name=M91 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8980 300 0 0 {name=lM91g lab=iref}
+C {lab_pin.sym} 9020 270 0 1 {name=lM91t lab=det_p}
+C {lab_pin.sym} 9020 330 0 1 {name=lM91u lab=vss}
+C {lab_pin.sym} 9020 300 0 1 {name=lM91b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 -300 0 0 {name=M92 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8980 -300 0 0 {name=lM92g lab=det_p}
+C {lab_pin.sym} 9020 -330 0 1 {name=lM92t lab=vdd}
+C {lab_pin.sym} 9020 -270 0 1 {name=lM92u lab=det_p}
+C {lab_pin.sym} 9020 -300 0 1 {name=lM92b lab=vdd}
+C {sg13g2_pr/rppd.sym} 9200 -300 0 0 {name=R1 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9200 -330 0 1 {name=lR1p lab=vdd}
+C {lab_pin.sym} 9200 -270 0 1 {name=lR1m lab=tap}
+C {sg13g2_pr/rppd.sym} 9200 0 0 0 {name=R2 w=0.5e-6 l=180e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 9200 -30 0 1 {name=lR2p lab=tap}
+C {lab_pin.sym} 9200 30 0 1 {name=lR2m lab=tap_foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9200 300 0 0 {name=M93 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9180 300 0 0 {name=lM93g lab=en}
+C {lab_pin.sym} 9220 270 0 1 {name=lM93t lab=tap_foot}
+C {lab_pin.sym} 9220 330 0 1 {name=lM93u lab=vss}
+C {lab_pin.sym} 9220 300 0 1 {name=lM93b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9500 300 0 0 {name=M94 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9480 300 0 0 {name=lM94g lab=iref}
+C {lab_pin.sym} 9520 270 0 1 {name=lM94t lab=level_tail}
+C {lab_pin.sym} 9520 330 0 1 {name=lM94u lab=vss}
+C {lab_pin.sym} 9520 300 0 1 {name=lM94b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 100 0 0 {name=M95 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9380 100 0 0 {name=lM95g lab=vref}
+C {lab_pin.sym} 9420 70 0 1 {name=lM95t lab=level_m}
+C {lab_pin.sym} 9420 130 0 1 {name=lM95u lab=level_tail}
+C {lab_pin.sym} 9420 100 0 1 {name=lM95b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9500 100 0 0 {name=M96 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9480 100 0 0 {name=lM96g lab=replica}
+C {lab_pin.sym} 9520 70 0 1 {name=lM96t lab=level_m}
+C {lab_pin.sym} 9520 130 0 1 {name=lM96u lab=level_tail}
+C {lab_pin.sym} 9520 100 0 1 {name=lM96b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9700 100 0 0 {name=M97 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9680 100 0 0 {name=lM97g lab=tap}
+C {lab_pin.sym} 9720 70 0 1 {name=lM97t lab=level_d}
+C {lab_pin.sym} 9720 130 0 1 {name=lM97u lab=level_tail}
+C {lab_pin.sym} 9720 100 0 1 {name=lM97b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9700 -300 0 0 {name=M98 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9680 -300 0 0 {name=lM98g lab=level_d}
+C {lab_pin.sym} 9720 -330 0 1 {name=lM98t lab=vdd}
+C {lab_pin.sym} 9720 -270 0 1 {name=lM98u lab=level_d}
+C {lab_pin.sym} 9720 -300 0 1 {name=lM98b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9500 -300 0 0 {name=M99 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9480 -300 0 0 {name=lM99g lab=level_d}
+C {lab_pin.sym} 9520 -330 0 1 {name=lM99t lab=vdd}
+C {lab_pin.sym} 9520 -270 0 1 {name=lM99u lab=level_m}
+C {lab_pin.sym} 9520 -300 0 1 {name=lM99b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9900 -300 0 0 {name=M100 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9880 -300 0 0 {name=lM100g lab=level_m}
+C {lab_pin.sym} 9920 -330 0 1 {name=lM100t lab=vdd}
+C {lab_pin.sym} 9920 -270 0 1 {name=lM100u lab=level_bad}
+C {lab_pin.sym} 9920 -300 0 1 {name=lM100b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9900 300 0 0 {name=M101 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9880 300 0 0 {name=lM101g lab=iref}
+C {lab_pin.sym} 9920 270 0 1 {name=lM101t lab=level_bad}
+C {lab_pin.sym} 9920 330 0 1 {name=lM101u lab=vss}
+C {lab_pin.sym} 9920 300 0 1 {name=lM101b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10200 300 0 0 {name=M102 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10180 300 0 0 {name=lM102g lab=iref}
+C {lab_pin.sym} 10220 270 0 1 {name=lM102t lab=upper_tail}
+C {lab_pin.sym} 10220 330 0 1 {name=lM102u lab=vss}
+C {lab_pin.sym} 10220 300 0 1 {name=lM102b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10100 100 0 0 {name=M103 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10080 100 0 0 {name=lM103g lab=replica}
+C {lab_pin.sym} 10120 70 0 1 {name=lM103t lab=upper_m}
+C {lab_pin.sym} 10120 130 0 1 {name=lM103u lab=upper_tail}
+C {lab_pin.sym} 10120 100 0 1 {name=lM103b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10300 100 0 0 {name=M104 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10280 100 0 0 {name=lM104g lab=vref}
+C {lab_pin.sym} 10320 70 0 1 {name=lM104t lab=upper_d}
+C {lab_pin.sym} 10320 130 0 1 {name=lM104u lab=upper_tail}
+C {lab_pin.sym} 10320 100 0 1 {name=lM104b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10300 -300 0 0 {name=M105 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10280 -300 0 0 {name=lM105g lab=upper_d}
+C {lab_pin.sym} 10320 -330 0 1 {name=lM105t lab=vdd}
+C {lab_pin.sym} 10320 -270 0 1 {name=lM105u lab=upper_d}
+C {lab_pin.sym} 10320 -300 0 1 {name=lM105b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10100 -300 0 0 {name=M106 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10080 -300 0 0 {name=lM106g lab=upper_d}
+C {lab_pin.sym} 10120 -330 0 1 {name=lM106t lab=vdd}
+C {lab_pin.sym} 10120 -270 0 1 {name=lM106u lab=upper_m}
+C {lab_pin.sym} 10120 -300 0 1 {name=lM106b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10500 -300 0 0 {name=M107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10480 -300 0 0 {name=lM107g lab=upper_m}
+C {lab_pin.sym} 10520 -330 0 1 {name=lM107t lab=vdd}
+C {lab_pin.sym} 10520 -270 0 1 {name=lM107u lab=upper_bad}
+C {lab_pin.sym} 10520 -300 0 1 {name=lM107b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10500 300 0 0 {name=M108 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10480 300 0 0 {name=lM108g lab=iref}
+C {lab_pin.sym} 10520 270 0 1 {name=lM108t lab=upper_bad}
+C {lab_pin.sym} 10520 330 0 1 {name=lM108u lab=vss}
+C {lab_pin.sym} 10520 300 0 1 {name=lM108b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10800 300 0 0 {name=M109 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10780 300 0 0 {name=lM109g lab=iref}
+C {lab_pin.sym} 10820 270 0 1 {name=lM109t lab=lower_tail}
+C {lab_pin.sym} 10820 330 0 1 {name=lM109u lab=vss}
+C {lab_pin.sym} 10820 300 0 1 {name=lM109b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10700 100 0 0 {name=M110 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10680 100 0 0 {name=lM110g lab=vref}
+C {lab_pin.sym} 10720 70 0 1 {name=lM110t lab=lower_m}
+C {lab_pin.sym} 10720 130 0 1 {name=lM110u lab=lower_tail}
+C {lab_pin.sym} 10720 100 0 1 {name=lM110b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10900 100 0 0 {name=M111 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10880 100 0 0 {name=lM111g lab=replica}
+C {lab_pin.sym} 10920 70 0 1 {name=lM111t lab=lower_d}
+C {lab_pin.sym} 10920 130 0 1 {name=lM111u lab=lower_tail}
+C {lab_pin.sym} 10920 100 0 1 {name=lM111b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10900 -300 0 0 {name=M112 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10880 -300 0 0 {name=lM112g lab=lower_d}
+C {lab_pin.sym} 10920 -330 0 1 {name=lM112t lab=vdd}
+C {lab_pin.sym} 10920 -270 0 1 {name=lM112u lab=lower_d}
+C {lab_pin.sym} 10920 -300 0 1 {name=lM112b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10700 -300 0 0 {name=M113 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10680 -300 0 0 {name=lM113g lab=lower_d}
+C {lab_pin.sym} 10720 -330 0 1 {name=lM113t lab=vdd}
+C {lab_pin.sym} 10720 -270 0 1 {name=lM113u lab=lower_m}
+C {lab_pin.sym} 10720 -300 0 1 {name=lM113b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11100 -300 0 0 {name=M114 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11080 -300 0 0 {name=lM114g lab=lower_m}
+C {lab_pin.sym} 11120 -330 0 1 {name=lM114t lab=vdd}
+C {lab_pin.sym} 11120 -270 0 1 {name=lM114u lab=lower_bad}
+C {lab_pin.sym} 11120 -300 0 1 {name=lM114b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11100 300 0 0 {name=M115 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11080 300 0 0 {name=lM115g lab=iref}
+C {lab_pin.sym} 11120 270 0 1 {name=lM115t lab=lower_bad}
+C {lab_pin.sym} 11120 330 0 1 {name=lM115u lab=vss}
+C {lab_pin.sym} 11120 300 0 1 {name=lM115b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11400 -300 0 0 {name=M116 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11380 -300 0 0 {name=lM116g lab=det_p}
+C {lab_pin.sym} 11420 -330 0 1 {name=lM116t lab=vdd}
+C {lab_pin.sym} 11420 -270 0 1 {name=lM116u lab=hold}
+C {lab_pin.sym} 11420 -300 0 1 {name=lM116b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11400 100 0 0 {name=M117 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11380 100 0 0 {name=lM117g lab=upper_bad}
+C {lab_pin.sym} 11420 70 0 1 {name=lM117t lab=hold}
+C {lab_pin.sym} 11420 130 0 1 {name=lM117u lab=vss}
+C {lab_pin.sym} 11420 100 0 1 {name=lM117b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11500 100 0 0 {name=M118 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11480 100 0 0 {name=lM118g lab=lower_bad}
+C {lab_pin.sym} 11520 70 0 1 {name=lM118t lab=hold}
+C {lab_pin.sym} 11520 130 0 1 {name=lM118u lab=vss}
+C {lab_pin.sym} 11520 100 0 1 {name=lM118b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11600 100 0 0 {name=M119 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11580 100 0 0 {name=lM119g lab=level_bad}
+C {lab_pin.sym} 11620 70 0 1 {name=lM119t lab=hold}
+C {lab_pin.sym} 11620 130 0 1 {name=lM119u lab=vss}
+C {lab_pin.sym} 11620 100 0 1 {name=lM119b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11700 100 0 0 {name=M120 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11680 100 0 0 {name=lM120g lab=en_b}
+C {lab_pin.sym} 11720 70 0 1 {name=lM120t lab=hold}
+C {lab_pin.sym} 11720 130 0 1 {name=lM120u lab=vss}
+C {lab_pin.sym} 11720 100 0 1 {name=lM120b lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 11400 400 0 0 {name=C2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 11400 370 0 1 {name=lC2p lab=hold}
+C {lab_pin.sym} 11400 430 0 1 {name=lC2m lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11900 100 0 0 {name=M121 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11880 100 0 0 {name=lM121g lab=hold}
+C {lab_pin.sym} 11920 70 0 1 {name=lM121t lab=set_b}
+C {lab_pin.sym} 11920 130 0 1 {name=lM121u lab=vss}
+C {lab_pin.sym} 11920 100 0 1 {name=lM121b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11900 -300 0 0 {name=M122 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11880 -300 0 0 {name=lM122g lab=hold}
+C {lab_pin.sym} 11920 -330 0 1 {name=lM122t lab=vdd}
+C {lab_pin.sym} 11920 -270 0 1 {name=lM122u lab=set_b}
+C {lab_pin.sym} 11920 -300 0 1 {name=lM122b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12000 100 0 0 {name=M123 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11980 100 0 0 {name=lM123g lab=set_b}
+C {lab_pin.sym} 12020 70 0 1 {name=lM123t lab=set}
+C {lab_pin.sym} 12020 130 0 1 {name=lM123u lab=vss}
+C {lab_pin.sym} 12020 100 0 1 {name=lM123b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12000 -300 0 0 {name=M124 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11980 -300 0 0 {name=lM124g lab=set_b}
+C {lab_pin.sym} 12020 -330 0 1 {name=lM124t lab=vdd}
+C {lab_pin.sym} 12020 -270 0 1 {name=lM124u lab=set}
+C {lab_pin.sym} 12020 -300 0 1 {name=lM124b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12300 100 0 0 {name=M125 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12280 100 0 0 {name=lM125g lab=iref}
+C {lab_pin.sym} 12320 70 0 1 {name=lM125t lab=bias_low}
+C {lab_pin.sym} 12320 130 0 1 {name=lM125u lab=vss}
+C {lab_pin.sym} 12320 100 0 1 {name=lM125b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12300 -300 0 0 {name=M126 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12280 -300 0 0 {name=lM126g lab=vss}
+C {lab_pin.sym} 12320 -330 0 1 {name=lM126t lab=vdd}
+C {lab_pin.sym} 12320 -270 0 1 {name=lM126u lab=bias_low}
+C {lab_pin.sym} 12320 -300 0 1 {name=lM126b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12400 100 0 0 {name=M127 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12380 100 0 0 {name=lM127g lab=bias_low}
+C {lab_pin.sym} 12420 70 0 1 {name=lM127t lab=bias_ok}
+C {lab_pin.sym} 12420 130 0 1 {name=lM127u lab=vss}
+C {lab_pin.sym} 12420 100 0 1 {name=lM127b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12400 -300 0 0 {name=M128 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12380 -300 0 0 {name=lM128g lab=bias_low}
+C {lab_pin.sym} 12420 -330 0 1 {name=lM128t lab=vdd}
+C {lab_pin.sym} 12420 -270 0 1 {name=lM128u lab=bias_ok}
+C {lab_pin.sym} 12420 -300 0 1 {name=lM128b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12500 100 0 0 {name=M129 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12480 100 0 0 {name=lM129g lab=bias_ok}
+C {lab_pin.sym} 12520 70 0 1 {name=lM129t lab=bias_lost}
+C {lab_pin.sym} 12520 130 0 1 {name=lM129u lab=vss}
+C {lab_pin.sym} 12520 100 0 1 {name=lM129b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12500 -300 0 0 {name=M130 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12480 -300 0 0 {name=lM130g lab=bias_ok}
+C {lab_pin.sym} 12520 -330 0 1 {name=lM130t lab=vdd}
+C {lab_pin.sym} 12520 -270 0 1 {name=lM130u lab=bias_lost}
+C {lab_pin.sym} 12520 -300 0 1 {name=lM130b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12600 100 0 0 {name=M145 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12580 100 0 0 {name=lM145g lab=bias_lost}
+C {lab_pin.sym} 12620 70 0 1 {name=lM145t lab=vbp}
+C {lab_pin.sym} 12620 130 0 1 {name=lM145u lab=vss}
+C {lab_pin.sym} 12620 100 0 1 {name=lM145b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12900 -500 0 0 {name=M131 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12880 -500 0 0 {name=lM131g lab=set}
+C {lab_pin.sym} 12920 -530 0 1 {name=lM131t lab=vdd}
+C {lab_pin.sym} 12920 -470 0 1 {name=lM131u lab=latch_n1}
+C {lab_pin.sym} 12920 -500 0 1 {name=lM131b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 12900 -300 0 0 {name=M132 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 12880 -300 0 0 {name=lM132g lab=latch_q}
+C {lab_pin.sym} 12920 -330 0 1 {name=lM132t lab=latch_n1}
+C {lab_pin.sym} 12920 -270 0 1 {name=lM132u lab=latch_qb}
+C {lab_pin.sym} 12920 -300 0 1 {name=lM132b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 12900 100 0 0 {name=M133 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12880 100 0 0 {name=lM133g lab=set}
+C {lab_pin.sym} 12920 70 0 1 {name=lM133t lab=latch_qb}
+C {lab_pin.sym} 12920 130 0 1 {name=lM133u lab=vss}
+C {lab_pin.sym} 12920 100 0 1 {name=lM133b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13000 100 0 0 {name=M134 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 12980 100 0 0 {name=lM134g lab=latch_q}
+C {lab_pin.sym} 13020 70 0 1 {name=lM134t lab=latch_qb}
+C {lab_pin.sym} 13020 130 0 1 {name=lM134u lab=vss}
+C {lab_pin.sym} 13020 100 0 1 {name=lM134b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13200 -700 0 0 {name=M135 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13180 -700 0 0 {name=lM135g lab=en_b}
+C {lab_pin.sym} 13220 -730 0 1 {name=lM135t lab=vdd}
+C {lab_pin.sym} 13220 -670 0 1 {name=lM135u lab=latch_n2}
+C {lab_pin.sym} 13220 -700 0 1 {name=lM135b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13200 -500 0 0 {name=M136 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13180 -500 0 0 {name=lM136g lab=bias_lost}
+C {lab_pin.sym} 13220 -530 0 1 {name=lM136t lab=latch_n2}
+C {lab_pin.sym} 13220 -470 0 1 {name=lM136u lab=latch_n3}
+C {lab_pin.sym} 13220 -500 0 1 {name=lM136b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13200 -300 0 0 {name=M137 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13180 -300 0 0 {name=lM137g lab=latch_qb}
+C {lab_pin.sym} 13220 -330 0 1 {name=lM137t lab=latch_n3}
+C {lab_pin.sym} 13220 -270 0 1 {name=lM137u lab=latch_q}
+C {lab_pin.sym} 13220 -300 0 1 {name=lM137b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13200 100 0 0 {name=M138 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13180 100 0 0 {name=lM138g lab=en_b}
+C {lab_pin.sym} 13220 70 0 1 {name=lM138t lab=latch_q}
+C {lab_pin.sym} 13220 130 0 1 {name=lM138u lab=vss}
+C {lab_pin.sym} 13220 100 0 1 {name=lM138b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13300 100 0 0 {name=M139 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13280 100 0 0 {name=lM139g lab=bias_lost}
+C {lab_pin.sym} 13320 70 0 1 {name=lM139t lab=latch_q}
+C {lab_pin.sym} 13320 130 0 1 {name=lM139u lab=vss}
+C {lab_pin.sym} 13320 100 0 1 {name=lM139b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13400 100 0 0 {name=M140 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13380 100 0 0 {name=lM140g lab=latch_qb}
+C {lab_pin.sym} 13420 70 0 1 {name=lM140t lab=latch_q}
+C {lab_pin.sym} 13420 130 0 1 {name=lM140u lab=vss}
+C {lab_pin.sym} 13420 100 0 1 {name=lM140b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13700 100 0 0 {name=M141 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13680 100 0 0 {name=lM141g lab=latch_q}
+C {lab_pin.sym} 13720 70 0 1 {name=lM141t lab=ready_b}
+C {lab_pin.sym} 13720 130 0 1 {name=lM141u lab=vss}
+C {lab_pin.sym} 13720 100 0 1 {name=lM141b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13700 -300 0 0 {name=M142 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13680 -300 0 0 {name=lM142g lab=latch_q}
+C {lab_pin.sym} 13720 -330 0 1 {name=lM142t lab=vdd}
+C {lab_pin.sym} 13720 -270 0 1 {name=lM142u lab=ready_b}
+C {lab_pin.sym} 13720 -300 0 1 {name=lM142b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 13900 100 0 0 {name=M143 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 13880 100 0 0 {name=lM143g lab=ready_b}
+C {lab_pin.sym} 13920 70 0 1 {name=lM143t lab=ready}
+C {lab_pin.sym} 13920 130 0 1 {name=lM143u lab=vss}
+C {lab_pin.sym} 13920 100 0 1 {name=lM143b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 13900 -300 0 0 {name=M144 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 13880 -300 0 0 {name=lM144g lab=ready_b}
+C {lab_pin.sym} 13920 -330 0 1 {name=lM144t lab=vdd}
+C {lab_pin.sym} 13920 -270 0 1 {name=lM144u lab=ready}
+C {lab_pin.sym} 13920 -300 0 1 {name=lM144b lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 12300 -600 0 0 {name=C3 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 12300 -630 0 1 {name=lC3p lab=vdd}
+C {lab_pin.sym} 12300 -570 0 1 {name=lC3m lab=bias_low}
