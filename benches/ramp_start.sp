@@ -16,7 +16,7 @@ iunbalance xtop.ring0 0 PWL(0 0 100p {100u*unbalance} 1n {100u*unbalance} 1.1n 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.vbp) v(xtop.vbn) v(vdd_source) v(en)
+save v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbp) v(xtop.vbn) v(xtop.vref) v(vdd) v(vdd_source) v(en)
 
 * band 0 at 0.3 V
 alterparam band=0
@@ -40,7 +40,7 @@ alterparam r_enable_tie=10k
 reset
 tran 20p 80n
 rusage time
-wrdata ramp_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.vbp) v(xtop.vbn) v(vdd_source) v(en)
+wrdata ramp_low.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbp) v(xtop.vbn) v(xtop.vref) v(vdd) v(vdd_source) v(en)
 
 * band 3 at 0.8 V
 alterparam band=3
@@ -65,6 +65,6 @@ alterparam r_enable_tie=10k
 reset
 tran 20p 80n
 rusage time
-wrdata ramp_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.vbp) v(xtop.vbn) v(vdd_source) v(en)
+wrdata ramp_high.txt v(xtop.ring0) v(xtop.ring1) v(xtop.ring2) v(xtop.ring3) v(xtop.ring4) v(xtop.ring5) v(xtop.ring6) v(xtop.ring7) v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbp) v(xtop.vbn) v(xtop.vref) v(vdd) v(vdd_source) v(en)
 .endc
 .end

@@ -246,18 +246,13 @@ proc measure_ramp_start {folder} {
     set worst 0.0
     foreach run {low high} {
         lassign [start_run $folder ramp $run v(vdd_source) $level "the supply never reaches $level V"] settled columns start
-        set times [wave::column $columns time]
 
         set time [full_swing_time $columns $settled $start 70e-9 80e-9]
         figure time_${run}_ns $time
         set worst [expr {max($worst, $time)}]
 
+        ready_figures $columns $run $start $supply 70e-9 80e-9
         figure vbn_settled_${run}_ns [settled_time $columns v(xtop.vbn) $start 70e-9 80e-9]
-        set ready [first_rise $times [wave::column $columns v(xtop.ready)] [expr {$supply / 2.0}]]
-        figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $start) * 1e9}]
-        if {$ready ne ""} {
-            figure vbp_error_at_ready_${run}_mv [vbp_error_mv $columns $ready 70e-9 80e-9]
-        }
     }
     figure time_ns $worst
 }
@@ -339,15 +334,15 @@ proc vbp_error_mv {columns at from to} {
     return [expr {1e3 * ([wave::value_at $times $vbp $at] - [sample_mean $times $vbp $from $to])}]
 }
 
-# Ready and kick release against en, with the bias and vbp where ready
-# rises. vdd - vref is iref times Rsw, so its ratio to the settled value is
-# that of iref.
-proc ready_figures {columns run enable supply from to} {
+# Ready and kick release against the start, with the bias and vbp where
+# ready rises. vdd - vref is iref times Rsw, so its ratio to the settled
+# value is that of iref.
+proc ready_figures {columns run start supply from to} {
     set times [wave::column $columns time]
     set ready [first_rise $times [wave::column $columns v(xtop.ready)] [expr {$supply / 2.0}]]
     set release [first_rise $times [wave::column $columns v(xtop.xcore.xring.xkick.released)] [expr {$supply / 2.0}]]
-    figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $enable) * 1e9}]
-    figure release_${run}_ns [expr {$release eq "" ? 9999.0 : ($release - $enable) * 1e9}]
+    figure ready_${run}_ns [expr {$ready eq "" ? 9999.0 : ($ready - $start) * 1e9}]
+    figure release_${run}_ns [expr {$release eq "" ? 9999.0 : ($release - $start) * 1e9}]
     if {$ready eq ""} {
         figure iref_at_ready_${run} 9999
         return

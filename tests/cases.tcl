@@ -373,26 +373,32 @@ case startup_bad_input {
 
 # Ramp files for one run: the supply pin ramps from 0 to supply over 10 ns,
 # the ring grows from the moment it reaches 1.08 V (or supply - 1 mV), ready
-# rises 5 ns after that moment, and vbp sits 12 mV above its final value
-# until 1 ns after ready.
+# rises 5 ns after that moment and the kick lets go 0.5 ns later, vbp sits
+# 12 mV above its final value until 1 ns after ready, and vdd - vref reaches
+# 0.45 V 10 ns after that moment.
 proc ramp_files {folder run tau supply} {
     set t [times 80e-9 10e-12]
     set start [expr {10e-9 * min(1.08, $supply - 1e-3) / $supply}]
     set outputs [growing_ring $t $start $tau]
     set source {}
     set ready {}
+    set released {}
     set vbp {}
     set vbn {}
+    set vref {}
     set enable {}
     foreach time $t {
+        set pin [expr {$supply * min(1.0, $time / 10e-9)}]
         lappend vbn [expr {$time < $start + 8e-9 ? 0.1 : 0.5}]
-        lappend source [expr {$supply * min(1.0, $time / 10e-9)}]
+        lappend source $pin
         lappend ready [expr {$time < $start + 5e-9 ? 0.0 : $supply}]
+        lappend released [expr {$time < $start + 5.5e-9 ? 0.0 : $supply}]
         lappend vbp [expr {$time < $start + 6e-9 ? 0.412 : 0.400}]
-        lappend enable [expr {$supply * min(1.0, $time / 10e-9)}]
+        lappend vref [expr {$pin - 0.45 * min(1.0, max(0.0, ($time - $start) / 10e-9))}]
+        lappend enable $pin
     }
-    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.vbp) v(xtop.vbn) v(vdd_source) v(en)]
-    write_wave [file join $folder ramp_$run.txt] $names [concat [list $t] $outputs [list $ready $vbp $vbn $source $enable]]
+    set names [concat [ring_names xtop.ring] v(xtop.ready) v(xtop.xcore.xring.xkick.released) v(xtop.vbp) v(xtop.vbn) v(xtop.vref) v(vdd) v(vdd_source) v(en)]
+    write_wave [file join $folder ramp_$run.txt] $names [concat [list $t] $outputs [list $ready $released $vbp $vbn $vref $source $source $enable]]
     set t [times 30e-9 10e-12]
     write_wave [file join $folder ramp_${run}_reference.txt] [ring_names xtop.ring] [linsert [ring_outputs $t 8e8 [lrepeat 8 0.15]] 0 $t]
 }
@@ -408,6 +414,9 @@ case ramp_worst_run {
             set expected [expr {1e9 * 6e-9 * log(10.0)}]
             check {abs([dict get $result time_ns] - $expected) < 1.5} "ramp start [dict get $result time_ns] ns at $supply V, expected about $expected"
             check {[near [dict get $result ready_low_ns] 5.0 0.05]} "ready [dict get $result ready_low_ns] at $supply V"
+            check {[near [dict get $result release_high_ns] 5.5 0.05]} "release [dict get $result release_high_ns] at $supply V"
+            check {[near [dict get $result iref_at_ready_low] 0.5 0.01]} "iref at ready [dict get $result iref_at_ready_low] at $supply V"
+            check {[near [dict get $result vbn_at_ready_low_v] 0.1 1e-6]} "vbn at ready [dict get $result vbn_at_ready_low_v]"
             check {[near [dict get $result vbp_error_at_ready_high_mv] 12.0 0.5]} "vbp error [dict get $result vbp_error_at_ready_high_mv]"
             check {[near [dict get $result vbn_settled_low_ns] 8.0 0.02]} "vbn settled [dict get $result vbn_settled_low_ns]"
         }
@@ -423,14 +432,14 @@ case ramp_bad_input {
     ramp_files $folder low 3e-9 1.2
     set ::env(SIGNOFF_VDD) 1.2
     set columns [wave::read [file join $folder ramp_low.txt]]
-    set names [lreplace [dict keys $columns] 12 12 v(vdd)]
+    set names [lreplace [dict keys $columns] 15 15 v(vdd_pin)]
     write_wave [file join $folder ramp_low.txt] $names [dict values $columns]
     fails {measure_ramp_start $folder} "wave: no column v(vdd_source)*"
     ramp_files $folder low 3e-9 1.2
     set handle [open [file join $folder ramp_high.txt] a]
     puts $handle "8.1e-08 1 1 1 1 1 1 1 1 1 1.2"
     close $handle
-    fails {measure_ramp_start $folder} "*has 11 values, not 14"
+    fails {measure_ramp_start $folder} "*has 11 values, not 17"
 }
 
 proc pnoise_files {folder kvco noise gain gm tail devices} {
