@@ -89,7 +89,7 @@ C {lab_pin.sym} 1280 -450 0 0 {name=l91 lab=boost}
 C {lab_pin.sym} 1320 -480 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 1320 -420 0 1 {name=l93 lab=boost_n}
 C {lab_pin.sym} 1320 -450 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=M24 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -250 0 0 {name=M24 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -250 0 0 {name=l95 lab=boost_p}
 C {lab_pin.sym} 1520 -280 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1520 -220 0 1 {name=l97 lab=vbp}
@@ -275,137 +275,27 @@ C {lab_pin.sym} 9480 300 0 0 {name=lM94g lab=iref}
 C {lab_pin.sym} 9520 270 0 1 {name=lM94t lab=level_tail}
 C {lab_pin.sym} 9520 330 0 1 {name=lM94u lab=vss}
 C {lab_pin.sym} 9520 300 0 1 {name=lM94b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9400 100 0 0 {name=M95 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9380 100 0 0 {name=lM95g lab=vref}
-C {lab_pin.sym} 9420 70 0 1 {name=lM95t lab=level_m}
-C {lab_pin.sym} 9420 130 0 1 {name=lM95u lab=level_tail}
-C {lab_pin.sym} 9420 100 0 1 {name=lM95b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9500 100 0 0 {name=M96 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9480 100 0 0 {name=lM96g lab=replica}
-C {lab_pin.sym} 9520 70 0 1 {name=lM96t lab=level_m}
-C {lab_pin.sym} 9520 130 0 1 {name=lM96u lab=level_tail}
-C {lab_pin.sym} 9520 100 0 1 {name=lM96b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9700 100 0 0 {name=M97 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9680 100 0 0 {name=lM97g lab=tap}
-C {lab_pin.sym} 9720 70 0 1 {name=lM97t lab=level_d}
-C {lab_pin.sym} 9720 130 0 1 {name=lM97u lab=level_tail}
-C {lab_pin.sym} 9720 100 0 1 {name=lM97b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9700 -300 0 0 {name=M98 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9680 -300 0 0 {name=lM98g lab=level_d}
-C {lab_pin.sym} 9720 -330 0 1 {name=lM98t lab=vdd}
-C {lab_pin.sym} 9720 -270 0 1 {name=lM98u lab=level_d}
-C {lab_pin.sym} 9720 -300 0 1 {name=lM98b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9500 -300 0 0 {name=M99 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9480 -300 0 0 {name=lM99g lab=level_d}
-C {lab_pin.sym} 9520 -330 0 1 {name=lM99t lab=vdd}
-C {lab_pin.sym} 9520 -270 0 1 {name=lM99u lab=level_m}
-C {lab_pin.sym} 9520 -300 0 1 {name=lM99b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 9900 -300 0 0 {name=M100 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 9880 -300 0 0 {name=lM100g lab=level_m}
-C {lab_pin.sym} 9920 -330 0 1 {name=lM100t lab=vdd}
-C {lab_pin.sym} 9920 -270 0 1 {name=lM100u lab=level_bad}
-C {lab_pin.sym} 9920 -300 0 1 {name=lM100b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9900 300 0 0 {name=M101 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 9880 300 0 0 {name=lM101g lab=iref}
-C {lab_pin.sym} 9920 270 0 1 {name=lM101t lab=level_bad}
-C {lab_pin.sym} 9920 330 0 1 {name=lM101u lab=vss}
-C {lab_pin.sym} 9920 300 0 1 {name=lM101b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10200 300 0 0 {name=M102 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10180 300 0 0 {name=lM102g lab=iref}
 C {lab_pin.sym} 10220 270 0 1 {name=lM102t lab=upper_tail}
 C {lab_pin.sym} 10220 330 0 1 {name=lM102u lab=vss}
 C {lab_pin.sym} 10220 300 0 1 {name=lM102b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10100 100 0 0 {name=M103 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10080 100 0 0 {name=lM103g lab=replica}
-C {lab_pin.sym} 10120 70 0 1 {name=lM103t lab=upper_m}
-C {lab_pin.sym} 10120 130 0 1 {name=lM103u lab=upper_tail}
-C {lab_pin.sym} 10120 100 0 1 {name=lM103b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10300 100 0 0 {name=M104 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10280 100 0 0 {name=lM104g lab=vref}
-C {lab_pin.sym} 10320 70 0 1 {name=lM104t lab=upper_d}
-C {lab_pin.sym} 10320 130 0 1 {name=lM104u lab=upper_tail}
-C {lab_pin.sym} 10320 100 0 1 {name=lM104b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10300 -300 0 0 {name=M105 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10280 -300 0 0 {name=lM105g lab=upper_d}
-C {lab_pin.sym} 10320 -330 0 1 {name=lM105t lab=vdd}
-C {lab_pin.sym} 10320 -270 0 1 {name=lM105u lab=upper_d}
-C {lab_pin.sym} 10320 -300 0 1 {name=lM105b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10100 -300 0 0 {name=M106 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10080 -300 0 0 {name=lM106g lab=upper_d}
-C {lab_pin.sym} 10120 -330 0 1 {name=lM106t lab=vdd}
-C {lab_pin.sym} 10120 -270 0 1 {name=lM106u lab=upper_m}
-C {lab_pin.sym} 10120 -300 0 1 {name=lM106b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10500 -300 0 0 {name=M107 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10480 -300 0 0 {name=lM107g lab=upper_m}
-C {lab_pin.sym} 10520 -330 0 1 {name=lM107t lab=vdd}
-C {lab_pin.sym} 10520 -270 0 1 {name=lM107u lab=upper_bad}
-C {lab_pin.sym} 10520 -300 0 1 {name=lM107b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10500 300 0 0 {name=M108 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10480 300 0 0 {name=lM108g lab=iref}
-C {lab_pin.sym} 10520 270 0 1 {name=lM108t lab=upper_bad}
-C {lab_pin.sym} 10520 330 0 1 {name=lM108u lab=vss}
-C {lab_pin.sym} 10520 300 0 1 {name=lM108b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 10800 300 0 0 {name=M109 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10780 300 0 0 {name=lM109g lab=iref}
 C {lab_pin.sym} 10820 270 0 1 {name=lM109t lab=lower_tail}
 C {lab_pin.sym} 10820 330 0 1 {name=lM109u lab=vss}
 C {lab_pin.sym} 10820 300 0 1 {name=lM109b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10700 100 0 0 {name=M110 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10680 100 0 0 {name=lM110g lab=vref}
-C {lab_pin.sym} 10720 70 0 1 {name=lM110t lab=lower_m}
-C {lab_pin.sym} 10720 130 0 1 {name=lM110u lab=lower_tail}
-C {lab_pin.sym} 10720 100 0 1 {name=lM110b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10900 100 0 0 {name=M111 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 10880 100 0 0 {name=lM111g lab=replica}
-C {lab_pin.sym} 10920 70 0 1 {name=lM111t lab=lower_d}
-C {lab_pin.sym} 10920 130 0 1 {name=lM111u lab=lower_tail}
-C {lab_pin.sym} 10920 100 0 1 {name=lM111b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10900 -300 0 0 {name=M112 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10880 -300 0 0 {name=lM112g lab=lower_d}
-C {lab_pin.sym} 10920 -330 0 1 {name=lM112t lab=vdd}
-C {lab_pin.sym} 10920 -270 0 1 {name=lM112u lab=lower_d}
-C {lab_pin.sym} 10920 -300 0 1 {name=lM112b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 10700 -300 0 0 {name=M113 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 10680 -300 0 0 {name=lM113g lab=lower_d}
-C {lab_pin.sym} 10720 -330 0 1 {name=lM113t lab=vdd}
-C {lab_pin.sym} 10720 -270 0 1 {name=lM113u lab=lower_m}
-C {lab_pin.sym} 10720 -300 0 1 {name=lM113b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 11100 -300 0 0 {name=M114 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 11080 -300 0 0 {name=lM114g lab=lower_m}
-C {lab_pin.sym} 11120 -330 0 1 {name=lM114t lab=vdd}
-C {lab_pin.sym} 11120 -270 0 1 {name=lM114u lab=lower_bad}
-C {lab_pin.sym} 11120 -300 0 1 {name=lM114b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11100 300 0 0 {name=M115 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11080 300 0 0 {name=lM115g lab=iref}
-C {lab_pin.sym} 11120 270 0 1 {name=lM115t lab=lower_bad}
-C {lab_pin.sym} 11120 330 0 1 {name=lM115u lab=vss}
-C {lab_pin.sym} 11120 300 0 1 {name=lM115b lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 11400 -300 0 0 {name=M116 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 11380 -300 0 0 {name=lM116g lab=det_p}
 C {lab_pin.sym} 11420 -330 0 1 {name=lM116t lab=vdd}
 C {lab_pin.sym} 11420 -270 0 1 {name=lM116u lab=hold}
 C {lab_pin.sym} 11420 -300 0 1 {name=lM116b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11400 100 0 0 {name=M117 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11380 100 0 0 {name=lM117g lab=upper_bad}
-C {lab_pin.sym} 11420 70 0 1 {name=lM117t lab=hold}
-C {lab_pin.sym} 11420 130 0 1 {name=lM117u lab=vss}
-C {lab_pin.sym} 11420 100 0 1 {name=lM117b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11500 100 0 0 {name=M118 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11480 100 0 0 {name=lM118g lab=lower_bad}
-C {lab_pin.sym} 11520 70 0 1 {name=lM118t lab=hold}
-C {lab_pin.sym} 11520 130 0 1 {name=lM118u lab=vss}
-C {lab_pin.sym} 11520 100 0 1 {name=lM118b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11600 100 0 0 {name=M119 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 11580 100 0 0 {name=lM119g lab=level_bad}
-C {lab_pin.sym} 11620 70 0 1 {name=lM119t lab=hold}
-C {lab_pin.sym} 11620 130 0 1 {name=lM119u lab=vss}
-C {lab_pin.sym} 11620 100 0 1 {name=lM119b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 11700 100 0 0 {name=M120 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 11680 100 0 0 {name=lM120g lab=en_b}
 C {lab_pin.sym} 11720 70 0 1 {name=lM120t lab=hold}
 C {lab_pin.sym} 11720 130 0 1 {name=lM120u lab=vss}
 C {lab_pin.sym} 11720 100 0 1 {name=lM120b lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 11400 400 0 0 {name=C2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 11400 400 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 11400 370 0 1 {name=lC2p lab=hold}
 C {lab_pin.sym} 11400 430 0 1 {name=lC2m lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 11900 100 0 0 {name=M121 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -536,3 +426,173 @@ C {lab_pin.sym} 13920 -300 0 1 {name=lM144b lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 12300 -600 0 0 {name=C3 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 12300 -630 0 1 {name=lC3p lab=vdd}
 C {lab_pin.sym} 12300 -570 0 1 {name=lC3m lab=bias_low}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10100 100 0 0 {name=M103 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10080 100 0 0 {name=lM103g lab=replica}
+C {lab_pin.sym} 10120 70 0 1 {name=lM103t lab=upper_r}
+C {lab_pin.sym} 10120 130 0 1 {name=lM103u lab=upper_tail}
+C {lab_pin.sym} 10120 100 0 1 {name=lM103b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10300 100 0 0 {name=M104 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10280 100 0 0 {name=lM104g lab=vref}
+C {lab_pin.sym} 10320 70 0 1 {name=lM104t lab=upper_v}
+C {lab_pin.sym} 10320 130 0 1 {name=lM104u lab=upper_tail}
+C {lab_pin.sym} 10320 100 0 1 {name=lM104b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10100 -300 0 0 {name=M105 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10080 -300 0 0 {name=lM105g lab=upper_r}
+C {lab_pin.sym} 10120 -330 0 1 {name=lM105t lab=vdd}
+C {lab_pin.sym} 10120 -270 0 1 {name=lM105u lab=upper_r}
+C {lab_pin.sym} 10120 -300 0 1 {name=lM105b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10300 -300 0 0 {name=M106 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10280 -300 0 0 {name=lM106g lab=upper_r}
+C {lab_pin.sym} 10320 -330 0 1 {name=lM106t lab=vdd}
+C {lab_pin.sym} 10320 -270 0 1 {name=lM106u lab=upper_v}
+C {lab_pin.sym} 10320 -300 0 1 {name=lM106b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10500 -300 0 0 {name=M107 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10480 -300 0 0 {name=lM107g lab=upper_v}
+C {lab_pin.sym} 10520 -330 0 1 {name=lM107t lab=vdd}
+C {lab_pin.sym} 10520 -270 0 1 {name=lM107u lab=upper_ok}
+C {lab_pin.sym} 10520 -300 0 1 {name=lM107b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10500 300 0 0 {name=M108 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10480 300 0 0 {name=lM108g lab=iref}
+C {lab_pin.sym} 10520 270 0 1 {name=lM108t lab=upper_ok}
+C {lab_pin.sym} 10520 330 0 1 {name=lM108u lab=vss}
+C {lab_pin.sym} 10520 300 0 1 {name=lM108b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10700 100 0 0 {name=M110 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10680 100 0 0 {name=lM110g lab=vref}
+C {lab_pin.sym} 10720 70 0 1 {name=lM110t lab=lower_v}
+C {lab_pin.sym} 10720 130 0 1 {name=lM110u lab=lower_tail}
+C {lab_pin.sym} 10720 100 0 1 {name=lM110b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10900 100 0 0 {name=M111 l=1u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 10880 100 0 0 {name=lM111g lab=replica}
+C {lab_pin.sym} 10920 70 0 1 {name=lM111t lab=lower_r}
+C {lab_pin.sym} 10920 130 0 1 {name=lM111u lab=lower_tail}
+C {lab_pin.sym} 10920 100 0 1 {name=lM111b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10700 -300 0 0 {name=M112 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10680 -300 0 0 {name=lM112g lab=lower_v}
+C {lab_pin.sym} 10720 -330 0 1 {name=lM112t lab=vdd}
+C {lab_pin.sym} 10720 -270 0 1 {name=lM112u lab=lower_v}
+C {lab_pin.sym} 10720 -300 0 1 {name=lM112b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 10900 -300 0 0 {name=M113 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 10880 -300 0 0 {name=lM113g lab=lower_v}
+C {lab_pin.sym} 10920 -330 0 1 {name=lM113t lab=vdd}
+C {lab_pin.sym} 10920 -270 0 1 {name=lM113u lab=lower_r}
+C {lab_pin.sym} 10920 -300 0 1 {name=lM113b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11100 -300 0 0 {name=M114 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11080 -300 0 0 {name=lM114g lab=lower_r}
+C {lab_pin.sym} 11120 -330 0 1 {name=lM114t lab=vdd}
+C {lab_pin.sym} 11120 -270 0 1 {name=lM114u lab=lower_ok}
+C {lab_pin.sym} 11120 -300 0 1 {name=lM114b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11100 300 0 0 {name=M115 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11080 300 0 0 {name=lM115g lab=iref}
+C {lab_pin.sym} 11120 270 0 1 {name=lM115t lab=lower_ok}
+C {lab_pin.sym} 11120 330 0 1 {name=lM115u lab=vss}
+C {lab_pin.sym} 11120 300 0 1 {name=lM115b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9400 100 0 0 {name=M95 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9380 100 0 0 {name=lM95g lab=vref}
+C {lab_pin.sym} 9420 70 0 1 {name=lM95t lab=level_a}
+C {lab_pin.sym} 9420 130 0 1 {name=lM95u lab=level_tail}
+C {lab_pin.sym} 9420 100 0 1 {name=lM95b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9500 100 0 0 {name=M96 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9480 100 0 0 {name=lM96g lab=replica}
+C {lab_pin.sym} 9520 70 0 1 {name=lM96t lab=level_a}
+C {lab_pin.sym} 9520 130 0 1 {name=lM96u lab=level_tail}
+C {lab_pin.sym} 9520 100 0 1 {name=lM96b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9700 100 0 0 {name=M97 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9680 100 0 0 {name=lM97g lab=tap}
+C {lab_pin.sym} 9720 70 0 1 {name=lM97t lab=level_t}
+C {lab_pin.sym} 9720 130 0 1 {name=lM97u lab=level_tail}
+C {lab_pin.sym} 9720 100 0 1 {name=lM97b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9500 -300 0 0 {name=M98 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9480 -300 0 0 {name=lM98g lab=level_a}
+C {lab_pin.sym} 9520 -330 0 1 {name=lM98t lab=vdd}
+C {lab_pin.sym} 9520 -270 0 1 {name=lM98u lab=level_a}
+C {lab_pin.sym} 9520 -300 0 1 {name=lM98b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9700 -300 0 0 {name=M99 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9680 -300 0 0 {name=lM99g lab=level_a}
+C {lab_pin.sym} 9720 -330 0 1 {name=lM99t lab=vdd}
+C {lab_pin.sym} 9720 -270 0 1 {name=lM99u lab=level_t}
+C {lab_pin.sym} 9720 -300 0 1 {name=lM99b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9900 -300 0 0 {name=M100 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 9880 -300 0 0 {name=lM100g lab=level_t}
+C {lab_pin.sym} 9920 -330 0 1 {name=lM100t lab=vdd}
+C {lab_pin.sym} 9920 -270 0 1 {name=lM100u lab=level_ok}
+C {lab_pin.sym} 9920 -300 0 1 {name=lM100b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9900 300 0 0 {name=M101 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 9880 300 0 0 {name=lM101g lab=iref}
+C {lab_pin.sym} 9920 270 0 1 {name=lM101t lab=level_ok}
+C {lab_pin.sym} 9920 330 0 1 {name=lM101u lab=vss}
+C {lab_pin.sym} 9920 300 0 1 {name=lM101b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11400 100 0 0 {name=M117 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11380 100 0 0 {name=lM117g lab=upper_ok}
+C {lab_pin.sym} 11420 70 0 1 {name=lM117t lab=inside_b}
+C {lab_pin.sym} 11420 130 0 1 {name=lM117u lab=inside_1}
+C {lab_pin.sym} 11420 100 0 1 {name=lM117b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11500 100 0 0 {name=M118 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11480 100 0 0 {name=lM118g lab=lower_ok}
+C {lab_pin.sym} 11520 70 0 1 {name=lM118t lab=inside_1}
+C {lab_pin.sym} 11520 130 0 1 {name=lM118u lab=inside_2}
+C {lab_pin.sym} 11520 100 0 1 {name=lM118b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11600 100 0 0 {name=M119 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11580 100 0 0 {name=lM119g lab=level_ok}
+C {lab_pin.sym} 11620 70 0 1 {name=lM119t lab=inside_2}
+C {lab_pin.sym} 11620 130 0 1 {name=lM119u lab=vss}
+C {lab_pin.sym} 11620 100 0 1 {name=lM119b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11400 -600 0 0 {name=M146 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11380 -600 0 0 {name=lM146g lab=upper_ok}
+C {lab_pin.sym} 11420 -630 0 1 {name=lM146t lab=vdd}
+C {lab_pin.sym} 11420 -570 0 1 {name=lM146u lab=inside_b}
+C {lab_pin.sym} 11420 -600 0 1 {name=lM146b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11500 -600 0 0 {name=M147 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11480 -600 0 0 {name=lM147g lab=lower_ok}
+C {lab_pin.sym} 11520 -630 0 1 {name=lM147t lab=vdd}
+C {lab_pin.sym} 11520 -570 0 1 {name=lM147u lab=inside_b}
+C {lab_pin.sym} 11520 -600 0 1 {name=lM147b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 11600 -600 0 0 {name=M148 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 11580 -600 0 0 {name=lM148g lab=level_ok}
+C {lab_pin.sym} 11620 -630 0 1 {name=lM148t lab=vdd}
+C {lab_pin.sym} 11620 -570 0 1 {name=lM148u lab=inside_b}
+C {lab_pin.sym} 11620 -600 0 1 {name=lM148b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11800 100 0 0 {name=M149 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 11780 100 0 0 {name=lM149g lab=inside_b}
+C {lab_pin.sym} 11820 70 0 1 {name=lM149t lab=hold}
+C {lab_pin.sym} 11820 130 0 1 {name=lM149u lab=vss}
+C {lab_pin.sym} 11820 100 0 1 {name=lM149b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16000 300 0 0 {name=M171 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15980 300 0 0 {name=lM171g lab=iref}
+C {lab_pin.sym} 16020 270 0 1 {name=lM171t lab=fine_tail}
+C {lab_pin.sym} 16020 330 0 1 {name=lM171u lab=vss}
+C {lab_pin.sym} 16020 300 0 1 {name=lM171b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 15900 100 0 0 {name=M172 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 15880 100 0 0 {name=lM172g lab=replica}
+C {lab_pin.sym} 15920 70 0 1 {name=lM172t lab=fine_r}
+C {lab_pin.sym} 15920 130 0 1 {name=lM172u lab=fine_tail}
+C {lab_pin.sym} 15920 100 0 1 {name=lM172b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16100 100 0 0 {name=M173 l=1u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 16080 100 0 0 {name=lM173g lab=vref}
+C {lab_pin.sym} 16120 70 0 1 {name=lM173t lab=fine_v}
+C {lab_pin.sym} 16120 130 0 1 {name=lM173u lab=fine_tail}
+C {lab_pin.sym} 16120 100 0 1 {name=lM173b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 16100 -300 0 0 {name=M174 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 16080 -300 0 0 {name=lM174g lab=fine_v}
+C {lab_pin.sym} 16120 -330 0 1 {name=lM174t lab=vdd}
+C {lab_pin.sym} 16120 -270 0 1 {name=lM174u lab=fine_v}
+C {lab_pin.sym} 16120 -300 0 1 {name=lM174b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15900 -300 0 0 {name=M175 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15880 -300 0 0 {name=lM175g lab=fine_v}
+C {lab_pin.sym} 15920 -330 0 1 {name=lM175t lab=vdd}
+C {lab_pin.sym} 15920 -270 0 1 {name=lM175u lab=fine_r}
+C {lab_pin.sym} 15920 -300 0 1 {name=lM175b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15700 -300 0 0 {name=M176 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15680 -300 0 0 {name=lM176g lab=fine_r}
+C {lab_pin.sym} 15720 -330 0 1 {name=lM176t lab=vdd}
+C {lab_pin.sym} 15720 -270 0 1 {name=lM176u lab=fine_r}
+C {lab_pin.sym} 15720 -300 0 1 {name=lM176b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15500 -300 0 0 {name=M177 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15480 -300 0 0 {name=lM177g lab=fine_r}
+C {lab_pin.sym} 15520 -330 0 1 {name=lM177t lab=vdd}
+C {lab_pin.sym} 15520 -270 0 1 {name=lM177u lab=vbp}
+C {lab_pin.sym} 15520 -300 0 1 {name=lM177b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 15700 -600 0 0 {name=M178 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 15680 -600 0 0 {name=lM178g lab=ready_b}
+C {lab_pin.sym} 15720 -630 0 1 {name=lM178t lab=vdd}
+C {lab_pin.sym} 15720 -570 0 1 {name=lM178u lab=fine_r}
+C {lab_pin.sym} 15720 -600 0 1 {name=lM178b lab=vdd}
