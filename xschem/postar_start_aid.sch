@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {postar_start_aid  replica start-up aid, ready and pull-down} -1400 -900 0 0 0.5 0.5 {}
-T {start-up pull-up, on while boost is high: sources into vbp
-only while I(M17) > 16 I(M18); with the 1:8 pair this sets
-a threshold near 0.16 V on replica - vref, so the pull-up stops
-before the slow replica output lets vbp overshoot.
-M15 (4u x 1u) takes a quarter of the diode current, which slews
-vbp at about 0.1 V/ns; its 1 um length grows less than the load current} 800 400 0 0 0.25 0.25 {}
+T {start-up pull-up, on until ready: the diode M21 carries
+I(M17) - 3 I(M18), and with the 1:2 pair that stops the pull-up
+near 60 mV of replica error. M15 (4u x 1u) takes a quarter of the
+diode current; M24 mirrors M21 by 4, which slews vbp at about
+30 mV/ns. At 8 the replica lag let vbp overshoot by 0.12 V at
+slow_cold, where vbn is still rising while the pull-up runs} 800 400 0 0 0.25 0.25 {}
 T {ceiling: M56 is a saturated copy of the replica load at twice its
 current density (M57 takes half the diode current; M66 and M68
 add the band segments a and b at the same 1:8 scale through
@@ -32,6 +32,27 @@ sinks one iref finger (M90, about 10 uA) from vbp. It is idle in
 regulation, so the loop gain is untouched. It removes the state with vbp
 near vdd and the replica output at vss that the vbn-fed amplifier tail
 (M6) cannot leave at fast_cold} 7600 300 0 0 0.25 0.25 {}
+T {ready detector, biased from iref (M91, M92):
+tap at 3/4 of vdd (R1:R2 = 1:3, about 9 uA, cut by en);
+level: vref and the replica output below the tap;
+window: replica within +20 to +30 mV (2:3 pair) and
+-26 to -39 mV (3.4:2 pair) of vref (DC sweep, every corner);
+tails of 1/16 (M102, M109) keep the pairs in weak inversion.
+Each second stage (M100, M107, M114) carries the tail current
+at balance, so it adds no offset, and its output stays low while
+the bias comes up. M116 charges C2 for about 2 ns inside the
+window before the latch is set} 9000 500 0 0 0.25 0.25 {}
+T {ready latch: set by the held window, cleared by en low or
+by bias_lost. M125 (half the iref diode) against the weak M126
+trips at a small fraction of iref. C3 holds bias_low up on a
+supply ramp, where a 20 um weak device alone let it fall below
+vss, so the latch was not cleared. M145 holds
+vbp at vss while the bias is lost, so a supply ramp with en
+high starts like an en edge} 12300 400 0 0 0.25 0.25 {}
+T {fine pull-up until ready: sources I(M172) - I(M173) into
+vbp, zero below about vref + 9 mV (1.3:1 pair). The 2.5 uA
+tail (M171) keeps its overshoot through the replica lag
+well inside the pull-down's dead band} 15500 400 0 0 0.25 0.25 {}
 T {own inverters: en_b, band0_b and band1_b as in the replica} 4300 320 0 0 0.25 0.25 {}
 C {ipin.sym} -1400 -800 0 0 {name=p_vbn lab=vbn}
 C {ipin.sym} -1400 -780 0 0 {name=p_iref lab=iref}
