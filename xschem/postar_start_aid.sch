@@ -21,10 +21,6 @@ current into boost_p as vbp passes estimate and tapers the pull-up
 off there; the replica output lags vbp by about 2 ns at the bottom
 of the range, and an overshoot would take the slow amplifier long
 to undo. A PMOS pair keeps headroom with vbp near 0.35 V at 1.08 V} 6200 420 0 0 0.25 0.25 {}
-T {floor: while boost is high vbp
-is pulled up to vbn less one
-threshold, which helps most at
-the top of band 3} 1600 320 0 0 0.25 0.25 {}
 T {pull-down: M83:M84 = 8:1 on the iref tail M82. The narrow M84 runs in
 strong inversion, so the comparator trips only when the replica output
 lies 0.17 to 0.31 V below vref (DC sweep over the corners), and M89 then
@@ -115,16 +111,6 @@ C {lab_pin.sym} 1480 -250 0 0 {name=l95 lab=boost_p}
 C {lab_pin.sym} 1520 -280 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1520 -220 0 1 {name=l97 lab=vbp}
 C {lab_pin.sym} 1520 -250 0 1 {name=l98 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 0 0 0 {name=l99 lab=boost}
-C {lab_pin.sym} 1720 -30 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} 1720 30 0 1 {name=l101 lab=floor}
-C {lab_pin.sym} 1720 0 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M26 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 200 0 0 {name=l103 lab=vbn}
-C {lab_pin.sym} 1720 170 0 1 {name=l104 lab=floor}
-C {lab_pin.sym} 1720 230 0 1 {name=l105 lab=vbp}
-C {lab_pin.sym} 1720 200 0 1 {name=l106 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 100 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3080 100 0 0 {name=l139 lab=en}
 C {lab_pin.sym} 3120 70 0 1 {name=l140 lab=en_b}
@@ -190,7 +176,7 @@ C {lab_pin.sym} 6780 300 0 0 {name=l231 lab=boost}
 C {lab_pin.sym} 6820 270 0 1 {name=l232 lab=estimate_source}
 C {lab_pin.sym} 6820 330 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 6820 300 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -450 0 0 {name=M59 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 -450 0 0 {name=M59 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6380 -450 0 0 {name=l235 lab=estimate}
 C {lab_pin.sym} 6420 -480 0 1 {name=l236 lab=vdd}
 C {lab_pin.sym} 6420 -420 0 1 {name=l237 lab=ceiling_tail}
@@ -477,12 +463,12 @@ C {lab_pin.sym} 10480 300 0 0 {name=lM108g lab=iref}
 C {lab_pin.sym} 10520 270 0 1 {name=lM108t lab=upper_ok}
 C {lab_pin.sym} 10520 330 0 1 {name=lM108u lab=vss}
 C {lab_pin.sym} 10520 300 0 1 {name=lM108b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10700 100 0 0 {name=M110 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10700 100 0 0 {name=M110 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10680 100 0 0 {name=lM110g lab=vref}
 C {lab_pin.sym} 10720 70 0 1 {name=lM110t lab=lower_v}
 C {lab_pin.sym} 10720 130 0 1 {name=lM110u lab=lower_tail}
 C {lab_pin.sym} 10720 100 0 1 {name=lM110b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 10900 100 0 0 {name=M111 l=1u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 10900 100 0 0 {name=M111 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 10880 100 0 0 {name=lM111g lab=replica}
 C {lab_pin.sym} 10920 70 0 1 {name=lM111t lab=lower_r}
 C {lab_pin.sym} 10920 130 0 1 {name=lM111u lab=lower_tail}
@@ -577,7 +563,7 @@ C {lab_pin.sym} 11780 100 0 0 {name=lM149g lab=inside_b}
 C {lab_pin.sym} 11820 70 0 1 {name=lM149t lab=hold}
 C {lab_pin.sym} 11820 130 0 1 {name=lM149u lab=vss}
 C {lab_pin.sym} 11820 100 0 1 {name=lM149b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 16000 300 0 0 {name=M171 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 16000 300 0 0 {name=M171 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 15980 300 0 0 {name=lM171g lab=iref}
 C {lab_pin.sym} 16020 270 0 1 {name=lM171t lab=fine_tail}
 C {lab_pin.sym} 16020 330 0 1 {name=lM171u lab=vss}
