@@ -20,7 +20,9 @@ range. While boost is high, the PMOS pair M60/M61 steers the M59
 current into boost_p as vbp passes estimate and tapers the pull-up
 off there; the replica output lags vbp by about 2 ns at the bottom
 of the range, and an overshoot would take the slow amplifier long
-to undo. A PMOS pair keeps headroom with vbp near 0.35 V at 1.08 V} 6200 420 0 0 0.25 0.25 {}
+to undo. A PMOS pair keeps headroom with vbp near 0.35 V at 1.08 V.
+M59 is 1 um, half its first width, so that the ceiling tapers the
+pull-up less at the fast corners, where the estimate lies low} 6200 420 0 0 0.25 0.25 {}
 T {pull-down: M83:M84 = 8:1 on the iref tail M82. The narrow M84 runs in
 strong inversion, so the comparator trips only when the replica output
 lies 0.17 to 0.31 V below vref (DC sweep over the corners), and M89 then
@@ -31,8 +33,10 @@ near vdd and the replica output at vss that the vbn-fed amplifier tail
 T {ready detector, biased from iref (M91, M92):
 tap at 3/4 of vdd (R1:R2 = 1:3, about 9 uA, cut by en);
 level: vref and the replica output below the tap;
-window: replica within +20 to +30 mV (2:3 pair) and
--26 to -39 mV (3.4:2 pair) of vref (DC sweep, every corner);
+window: replica at most +20 to +28 mV (2:3 pair) above and
+-67 to -95 mV (4:1 pair, beyond -100 mV at slow_hot) below vref
+(DC sweep, every corner). The lower edge lies below the
+replica's own error at the top of band 3 (-54 mV at fast_hot);
 tails of 1/16 (M102, M109) keep the pairs in weak inversion.
 Each second stage (M100, M107, M114) carries the tail current
 at balance, so it adds no offset, and its output stays low while
@@ -46,9 +50,10 @@ vss, so the latch was not cleared. M145 holds
 vbp at vss while the bias is lost, so a supply ramp with en
 high starts like an en edge} 12300 400 0 0 0.25 0.25 {}
 T {fine pull-up until ready: sources I(M172) - I(M173) into
-vbp, zero below about vref + 9 mV (1.3:1 pair). The 2.5 uA
-tail (M171) keeps its overshoot through the replica lag
-well inside the pull-down's dead band} 15500 400 0 0 0.25 0.25 {}
+vbp, zero below about vref + 9 mV (1.3:1 pair). M171 copies
+the iref diode (about 20 uA): where the replica gain is near 1
+(fast_hot, band 1) the pull-ups taper long before vbp settles,
+and with a 2.5 uA tail ready came 75 ns after en there} 15500 400 0 0 0.25 0.25 {}
 T {own inverters: en_b, band0_b and band1_b as in the replica} 4300 320 0 0 0.25 0.25 {}
 C {ipin.sym} -1400 -800 0 0 {name=p_vbn lab=vbn}
 C {ipin.sym} -1400 -780 0 0 {name=p_iref lab=iref}
