@@ -83,13 +83,18 @@ branch's own schematic core).
 | startup, band 3 at 0.8 V (ns) | 55.5 | 40.9 | 41.6 | no value | 50.6 |
 | startup, ready after en in band 0 (ns) | 41.9 | 47.7 | 46.7 | 37.1 | 46.2 |
 | startup, iref at ready in band 0 | 1.07 | 1.05 | 1.04 | 1.05 | 1.01 |
-| ramp_start, band 0 at 0.3 V (ns) | 57.5 | no value | | | |
-| ramp_start, band 3 at 0.8 V (ns) | 56.1 | 47.1 | | | |
+| ramp_start, band 0 at 0.3 V (ns) | 57.5 | no value | no value | no value | 68.5 |
+| ramp_start, band 3 at 0.8 V (ns) | 56.1 | 47.1 | no value | no value | no value |
+| replica_stability, phase margin (deg) | 64.3 | 64.3 | 71.2 | 57.1 | 70.7 |
+| band_switch (ns) | 31.7 | 39.2 | | | |
 
 Sample 2 of the cover800 set, which cycled with the first-cut aid on the
 drawn core, gave 102.5 MHz here. At fast_cold in band 3 ready did not
 rise within the 70 ns run, because vbp rose at 6 mV/ns and slower with
-the replica gain near 1 (see section 5). "no value" in band 0 means that
+the replica gain near 1 (see section 5). On the supply ramp at slow_hot
+vref left vdd only about 55 ns after the supply reached 1.08 V, so the
+reference itself started too late for the 80 ns run, and bias_lost held
+vbp at vss until then. "no value" in band 0 means that
 the ring ran but had not settled by the end of the run, its period within
 5 % of the settled one and its swing at 90 % of the final one in every
 cycle (444.8 against 484.8 MHz at slow_cold, 595.2 against 546.2 MHz at
