@@ -87,6 +87,7 @@ branch's own schematic core).
 | ramp_start, band 3 at 0.8 V (ns) | 56.1 | 47.1 | no value | no value | no value |
 | replica_stability, phase margin (deg) | 64.3 | 64.3 | 71.2 | 57.1 | 70.7 |
 | band_switch (ns) | 31.7 | 39.2 | | | |
+| tuning, coverage (MHz) | 115.3 | 94.4 | | | |
 
 Sample 2 of the cover800 set, which cycled with the first-cut aid on the
 drawn core, gave 102.5 MHz here. At fast_cold in band 3 ready did not
