@@ -21,7 +21,7 @@ Ready is set when all of the conditions below have held together for about
 
 The levels come from a DC sweep of the block alone at each corner, with
 19.5 uA into an iref diode and vref at vdd - 0.45 V. The lower edge is
-wider than the plan's 20 mV, because the replica itself regulates 54 mV
+wider than the 20 mV of the Postar architecture (section 3), because the replica itself regulates 54 mV
 (fast_hot) to 80 mV (slow_hot) below vref at the top of band 3, where a
 narrower edge would never let ready rise (see the note on the ready
 window). In the all-off state vref, the replica output and vdd are equal,
@@ -31,7 +31,11 @@ The latch is cleared by bias_lost as well as by en. On a supply ramp with
 en tied high the reference starts about 14 ns after the supply reaches
 1.08 V at typical (hand run of the ramp_start deck in band 0), and
 bias_lost holds the latch clear and vbp at vss until then, so the start
-is the same as from an en edge.
+is the same as from an en edge. The architecture asks for a re-arm when
+the supply falls below a detector level. This detector watches iref
+instead, which collapses when the supply falls below the reference's
+working range, so a supply dip that leaves the reference running does
+not re-arm ready.
 
 The comparators run on 0.6 uA a side, so they follow the replica output
 only within several nanoseconds. When the replica output falls fast
