@@ -141,8 +141,10 @@ severity, the fix or the reason for none, and the run that covers it.
      - A 10 ns vdd ramp with en tied high raised ready at 11 ns with vbp
        near vdd, and the ring ran only about 90 ns after the ramp.
      - serious
-     - Ready from the nodes (R16) and a vbp preset (R19). Not in the
-       design yet.
+     - Ready from the nodes and latched (R16). While the reference is
+       down (iref collapsed) the latch is held clear and vbp at vss, so a
+       supply ramp with en high starts as from an en edge. The row still
+       misses (pending list).
      - ramp_start, a row of the project's own, every corner
    * - R12
      - The swing follows vctrl, 207 mV at 0.3 V to 315 mV at 0.8 V at
@@ -183,9 +185,12 @@ severity, the fix or the reason for none, and the run that covers it.
        and vdd are equal.
      - serious
      - Ready from vref and the replica output below an rppd divider tap and
-       inside a two-sided window, biased from iref. Tried, not in the
-       design yet.
-     - startup (ready against iref, release time), every corner
+       inside a two-sided window, biased from iref, held about 2 ns and
+       latched until en falls or iref collapses. Its lower edge is -67 to
+       -95 mV, wider than the 20 mV asked, because the replica regulates
+       54 to 80 mV below vref at the top of band 3 at the hot corners.
+     - startup (ready against iref, release time), every corner; iref at
+       ready 1.01 to 1.07 of its settled value
    * - R17
      - A fixed load part with its gate at vss pushes the frequency by up to
        24 %/V.
@@ -202,8 +207,10 @@ severity, the fix or the reason for none, and the run that covers it.
    * - R19
      - The amplifier alone cannot slew vbp at 0.1 V/ns.
      - serious
-     - A preset against a saturated-load estimate missed the settled vbp
-       by up to 70 mV across the corners. Not in the design yet.
+     - The start-up aid's coarse pull-up (about 30 mV/ns) and a tapered
+       fine pull-up of about 20 uA move vbp while ready is low, and stop
+       for good at ready. The replica loop's own settling (6 to 17 MHz)
+       still sets the start in band 0, which misses 50 ns (pending list).
      - startup, ramp_start
    * - R20
      - A cascode stacked on the V-to-I input runs out of headroom above
@@ -240,25 +247,30 @@ severity, the fix or the reason for none, and the run that covers it.
        sinks almost nothing, vbp could cycle near the pull-down's trip with
        ready low.
      - serious
-     - Not mended. The boost is part of the first-cut aid, which a new
-       start-up aid replaces (R19). A 40 uA pull-down did cycle at
-       slow_cold with a 60 ns transient operating point and was not kept.
-     - startup and top at every corner (pending list: startup)
+     - Every pull-up now stops for good when ready is latched, so after
+       ready only the amplifier and the pull-down act, in the same
+       direction. Sample 2 of the cover800 set, which was seen to cycle
+       with the first-cut aid, covers 800 MHz with the new aid.
+     - cover800 at slow_cold, startup and top at every corner
    * - R24
      - From vbp near vdd (supply ramp with en high) a 10 uA pull-down moves
        vbp at 3 to 5 mV/ns, so about 0.46 V of travel at slow_cold takes
        about 90 ns against the 50 ns start-up row.
      - serious
-     - Not mended. Start-up from a supply ramp needs the start-up aid of
-       R19 (a preset of vbp while ready is low).
+     - vbp is held at vss while the reference is down, and the pull-ups
+       of R19 raise it once ready's conditions can be judged, so the
+       pull-down no longer has to bring vbp down from vdd.
      - ramp_start at every corner (pending list: ramp_start)
    * - R25
      - The stopped state is shown gone only at fast_cold. At slow_cold the
        decks start while the bias is still coming up.
      - moderate
-     - Not mended. A faster V-to-I start (R14) or a longer transient
-       operating point, for which the CI time has no room.
-     - tuning at slow_cold (pending list: tuning_range, dc_state_cold)
+     - The decks solve their operating point by source stepping from the
+       reference's nodesets, and then run at slow_cold (tuning, cover800
+       and phase met there). From a supply step the start is that of
+       ramp_start.
+     - tuning, cover800 and phase at slow_cold; dc_state_cold on the
+       pending list
    * - R26
      - The rebuilt reference adds two feedback loops (MNN on MN2C, MRA on
        MSWC) whose stability is not shown, while the specification asks

@@ -102,21 +102,31 @@ core, and one p+ guard ring around it. Each pair is interdigitated by finger
 (ABBA) with a dummy finger at each NMOS row end, and the loads of a cell
 share one row. The worst N+ area lies 9.19 um from a substrate tie (LU.b
 asks for 20 um). The core passes the kit's DRC and matches its schematic in
-LVS, and its extraction carries 647 fF of wiring, about 50 fF on each ring
-net, which is why the pair was narrowed from 96 um to 72 um.
+LVS, and its extraction carries 647 fF of wiring. Each ring net carries 42
+to 51 fF (ph0 least, ph7 most), which is why the pair was narrowed from
+96 um to 72 um to hold the frequency plan. The spread between the nets
+shows as a mean adjacent-phase error of -0.25 to +0.15 degrees over the 30
+mismatch samples at slow_cold (phase deck, CI run named in the README),
+against the 0.48 to 0.65 degrees of their standard deviation.
 
 ![Drawn core](img/core_layout.png)
 
 ## 7 Start-up
 
 en low holds vbn and vbp at vss, so every output sits at vdd. When en rises,
-the reference, the V-to-I and the replica settle, and the kick holds out0 low
-and out4 high until ready rises. ready comes from the start-up aid
-(postar_start_aid, a leaf outside the drawn core), which also presets vbp
-while ready is low. The kick is then released and latched off until en
-falls.
+the reference, the V-to-I and the replica settle, and the kick holds out0
+low and out4 high until ready rises. The start-up aid (postar_start_aid, a
+leaf outside the drawn core) judges ready from the nodes on its own iref
+bias: vref and the replica output both below a tap at three quarters of
+vdd, and the replica output within +20 to +28 mV above and -67 to -95 mV
+below vref, held for about 2 ns. Ready is then latched, which releases the
+kick, until en falls or iref collapses. In the all-off state vref and the
+replica output sit at vdd, so ready is false.
 
-While the replica output lies more than 0.17 to 0.31 V below vref, a
-pull-down in the start-up aid sinks about 10 uA from vbp. It is idle in
-regulation, removes the stopped state with vbp near vdd, and brings vbp
-back after the jump of a band change.
+While ready is low a coarse pull-up (about 30 mV/ns) and a tapered fine
+pull-up (about 20 uA) raise vbp towards the replica's level, and both stop
+for good at ready. While the reference is down, vbp is held at vss, so a
+supply ramp with en tied high starts as from an en edge. A pull-down sinks
+about 10 uA from vbp while the replica output lies 0.17 to 0.31 V below
+vref; it is idle in regulation and brings vbp back after the jump of a
+band change.
