@@ -190,7 +190,8 @@ severity, the fix or the reason for none, and the run that covers it.
        -95 mV, wider than the 20 mV asked, because the replica regulates
        54 to 80 mV below vref at the top of band 3 at the hot corners.
      - startup (ready against iref, release time), every corner; iref at
-       ready 1.01 to 1.07 of its settled value
+       ready 0.99 to 1.07 of its settled value (startup deck, CI run
+       named in the README)
    * - R17
      - A fixed load part with its gate at vss pushes the frequency by up to
        24 %/V.

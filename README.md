@@ -49,43 +49,47 @@ only), with the reference, the V-to-I, the start-up aid and the converters
 as transistor schematics. The sign-off tool labels such rows "schematic",
 because not every block is drawn. Each figure was printed by the CI run
 named here, at the corner given: `.ci/run` on a clean clone of commit
-__COMMIT__ (__WALL__ minutes on 8 cores, __CPU__ minutes of CPU). Rows are
+3c145f6 (24 minutes on 8 cores, 161 minutes of CPU). Rows are
 those of the specification, then the project's own rows; "open" rows stand
 in signoff/pending with their reasons.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|
-| main_typical, frequency at band 1, 0.55 V (MHz) | 700 to 900 | 807.2 | | | | | met |
+| main_typical, frequency at band 1, 0.55 V (MHz) | 700 to 900 | 805.7 | | | | | met |
 | main_corners, phases in ring order | 8 | 8 | 8 | 8 | 8 | 8 | met |
-| tuning_range, margin (MHz) | at least 0 | 116.8 | 94.1 | 54.9 | 105.8 | 81.5 | met |
-| swing (mV) | at least 300 | 188.9 | 171.1 | 196.6 | 185.3 | 214.5 | open |
-| pushing at 800 MHz (MHz/V) | at most 80 | 287.5 | 369.7 | 389.7 | 265.2 | 201.0 | open |
-| startup (ns) | at most 50 | __STARTUP__ | open |
-| power at 900 MHz (mW) | at most 6 | 5.62 | | | | | met |
-| replica_stability, phase margin (deg) | at least 45 | 63.8 | 61.1 | 73.6 | 54.2 | 73.0 | met |
+| tuning_range, margin (MHz) | at least 0 | 117.0 | 94.3 | 54.9 | 106.2 | 81.1 | met |
+| swing (mV) | at least 300 | 189.2 | 171.2 | 196.6 | 185.7 | 214.6 | open |
+| pushing at 800 MHz (MHz/V) | at most 80 | 291.6 | 366.8 | 395.9 | 262.4 | 205.2 | open |
+| startup (ns) | at most 50 | 54.2 | no value | no value | no value | 49.7 | open |
+| power at 900 MHz (mW) | at most 6 | 5.66 | | | | | met |
+| replica_stability, phase margin (deg) | at least 45 | 63.2 | 59.6 | 72.9 | 54.1 | 73.3 | met |
 | bias_startup, current ratio | at least 0.95 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | met |
-| mismatch_800, least margin of 30 samples (MHz) | at least 0 | | 64.8 | | | | met |
+| mismatch_800, least margin of 30 samples (MHz) | at least 0 | | 65.3 | | | | met |
 | phase_error_1 to _8, sigma of 30 samples (deg) | at most 1 | | 0.48 to 0.65 | | | | met |
 | phase_noise, estimate at band 1, 0.55 V (dBc/Hz, stretch) | at most -92 | -79.1 | -78.8 | -78.7 | -79.9 | -79.7 | stretch |
-| ramp_start, from a 10 ns vdd ramp with en tied high (ns, own row) | at most 50 | no value | no value | no value | no value | no value | open |
-| band_switch, band 1 to band 2 at 0.55 V while running (ns, own row) | at most 50 | 32.8 | 40.6 | | | | met |
+| ramp_start, from a 10 ns vdd ramp with en tied high (ns, own row) | at most 50 | 55.1 | no value | no value | no value | 58.2 | open |
+| band_switch, band 1 to band 2 at 0.55 V while running (ns, own row) | at most 50 | 32.8 | 40.5 | | | | met |
 | v2i_supply, V-to-I current against vdd (%/V, own row) | at most 4 | 36.6 | 58.3 | 67.2 | 29.8 | 25.9 | open |
 | vsw_supply, Vsw against vdd (%/V, own row) | at most 2 | 0.41 | 1.57 | 0.31 | 0.28 | 0.81 | met |
-| loads_triode_low and _high, load depth in triode at balance (V, own rows) | at least 0 | __LOADS__ | met |
+| loads_triode_low, base load depth in triode, band 0 at 0.3 V (V, own row) | at least 0 | 0.23 | 0.18 | 0.26 | 0.22 | 0.31 | met |
+| loads_triode_high, base load depth in triode, band 3 at 0.8 V (V, own row) | at least 0 | 0.37 | 0.28 | 0.36 | 0.38 | 0.47 | met |
 
-"no value" means the ring did not reach full swing at its settled period
-within the run (9999 printed). The decks that start from the operating
-point now solve it by source stepping from the reference's nodesets and
-start the ring on its running pattern, which let the slow_cold rows run
-(tuning, mismatch, phase error) and made the readings settle (design notes,
-deck settling). The pushing figures are higher than those the old deck
-read, because it now waits for the replica loop. The start-up aid is still
-the first cut, now in the leaf postar_start_aid outside the drawn core: it
-holds vbp short of its settled value or raises ready early, so no corner
-starts within the run, from en or from a supply ramp. The V-to-I is the
-first cut, which moves by 26 to 67 %/V with the supply and sets the
-pushing. The rows of the model, the test logic and its flow have no bench
-yet.
+"no value" means that the ring did not reach full swing at its settled
+period within the run (9999 printed). The decks that start from the
+operating point now solve it by source stepping from the reference's
+nodesets and start the ring on its running pattern, which let the slow_cold
+rows run (tuning, mismatch, phase error) and made the readings settle
+(design notes, deck settling). The pushing figures are higher than those of
+the earlier deck, because it now waits for the replica loop; they are set
+by the first-cut V-to-I and by the ring tails' drain (design notes, pushing
+and the ring tails). The start-up aid, in the leaf postar_start_aid outside
+the drawn core, now latches a ready judged from the nodes; band 3 starts
+within 42 ns at the slow corners, but band 0 at 0.3 V waits for the replica
+loop and misses 50 ns except at fast_hot, and at fast_cold in band 3 ready
+does not rise within the run (design notes, start-up aid with a latched
+ready). On a supply ramp at fast_hot the kick's own latch came up released
+(design notes, kick latch at power-up). The rows of the model, the test
+logic and its flow have no bench yet.
 
 The drawn core has its own configuration (signoff/core.toml): DRC and LVS
 clean, 178.2 um x 60.0 um, 647 fF of extracted wiring, and a core row
@@ -143,7 +147,7 @@ a clean clone. `make plots` remakes the datasheet curves.
 ## 5 CPU time
 
 Every bench prints its own ngspice analysis time as cpu_s. The CI run above
-took __CPU__ minutes of CPU, within the 200 minutes that the project allows
+took 161 minutes of CPU, within the 200 minutes that the project allows
 itself. The extracted core carries each finger as a device (319 devices
 against about 90 in its schematic), which nearly doubled the cost of a
 macro run; the decks' relative tolerance of 1e-3 (1e-4 before) and their

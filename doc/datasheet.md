@@ -49,30 +49,30 @@ Each band scales the tail current and the load width by the same factor.
 ## 4 Performance
 
 The table gives the figures of the CI sign-off run named in the README
-(`.ci/run` on commit __COMMIT__), at each corner, against the
+(`.ci/run` on commit 3c145f6), at each corner, against the
 specification's limits. A row marked open is not met yet.
 
 | Parameter | Condition | Limit | typical | Worst corner | Status |
 |---|---|---|---|---|---|
-| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 807.2 MHz | | met |
+| Output frequency | band 1, 0.55 V | 700 to 900 MHz | 805.7 MHz | | met |
 | Phases in ring order | every corner, 10 fF | 8 | 8 | 8 | met |
 | Tuning coverage margin | 700 to 900 MHz in some band | at least 0 | 117 MHz | 55 MHz at slow_hot | met |
 | Ring swing | every output | at least 300 mV | 189 mV | 171 mV at slow_cold | open |
-| Coverage of 800 MHz, 30 mismatch samples | slow_cold | every sample | | 64.8 MHz least margin | met |
+| Coverage of 800 MHz, 30 mismatch samples | slow_cold | every sample | | 65.3 MHz least margin | met |
 | Adjacent-phase error, 30 mismatch samples | 800 MHz, slow_cold | at most 1 deg sigma | | 0.65 deg sigma (phase 1) | met |
-| Supply pushing | 800 MHz | at most 80 MHz/V | 288 MHz/V | 390 MHz/V at slow_hot | open |
-| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | none | none at every corner | open |
-| Start-up from a 10 ns supply ramp | en tied to vdd through 10 kohm | at most 50 ns | none | none at every corner | open |
-| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | 32.8 ns | 40.6 ns at slow_cold | met |
-| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.62 mW | | met |
-| Replica loop phase margin | both ends of the current | at least 45 deg | 63.8 deg | 54.2 deg at fast_cold | met |
+| Supply pushing | 800 MHz | at most 80 MHz/V | 292 MHz/V | 396 MHz/V at slow_hot | open |
+| Start-up to full swing | band 0 at 0.3 V and band 3 at 0.8 V | at most 50 ns | 54.2 ns | none at slow_cold, slow_hot and fast_cold (band 0); 49.7 ns at fast_hot | open |
+| Start-up from a 10 ns supply ramp | en tied to vdd through 10 kohm | at most 50 ns | 55.1 ns | none at slow_cold, slow_hot and fast_cold | open |
+| Band change while running | band 1 to band 2 at 0.55 V | at most 50 ns to settle | 32.8 ns | 40.5 ns at slow_cold | met |
+| Power | 900 MHz, 1.2 V, 27 C | at most 6 mW | 5.66 mW | | met |
+| Replica loop phase margin | both ends of the current | at least 45 deg | 63.2 deg | 54.1 deg at fast_cold | met |
 | Reference after a supply ramp | over forced-on | at least 0.95 | 1.00 | 1.00 | met |
 | Vsw against the supply | 25 mV steps | at most 2 %/V | 0.41 %/V | 1.57 %/V at slow_cold | met |
 | V-to-I current against the supply | 25 mV steps, every band | at most 4 %/V | 36.6 %/V | 67.2 %/V at slow_hot | open |
 | Phase noise, estimate | 1 MHz from 800 MHz | at most -92 dBc/Hz | -79.1 dBc/Hz | | stretch |
 
-At the top of band 3 the loads' gate bias vbp falls to about 0.07 V at
-slow_hot (loads deck), below the 0.12 V that the amplifier's output device
+At the top of band 3 the loads' gate bias vbp falls to 0.071 V at
+slow_hot (loads deck, same run), below the 0.12 V that the amplifier's output device
 needs (Postar architecture, section 3), and the replica stops regulating there at the
 fast_hot_low crossing (Postar benches at the crossings, section 3).
 
