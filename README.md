@@ -93,7 +93,7 @@ logic and its flow have no bench yet.
 
 The drawn core has its own configuration (signoff/core.toml): DRC and LVS
 clean, 178.2 um x 60.0 um, 647 fF of extracted wiring, and a core row
-(frequency of the core alone in band 1 at 0.55 V) of 609.5 to 1012 MHz over
+(frequency of the core alone in band 1 at 0.55 V) of 609.4 to 1012 MHz over
 the corners against a window of 600 to 1050 MHz, with the planted layout
 fault caught by LVS.
 
