@@ -39,7 +39,7 @@ xcell    balance balance balance balance vbn vbp vbpa vbpb vdd 0 postar_delay_ce
 
 * as in replica_loop: Newton at slow_cold, from the settled state
 .option rshunt=2e11
-.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xaid.boost)=0 v(xaid.comp_out)=0
+.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xaid.boost)=0
 
 .control
 foreach end 0 1

@@ -73,7 +73,7 @@ xtail   tcopy vbn 0 0 sg13_lv_nmos w=0.7u l=0.2u ng=1
 * Start from the settled state (ready high, start-up aids off), with vbp
 * near its value at each end; a start far from it finds no solution at
 * slow_cold.
-.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xaid.boost)=0 v(xaid.comp_out)=0
+.nodeset v(vbp)={band > 0 ? 0.15 : 0.4} v(ready)={vdd} v(xaid.boost)=0
 
 .control
 
