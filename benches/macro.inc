@@ -55,15 +55,12 @@ cload6 ph6 0 10f
 cload7 ph7 0 10f
 ctest  test_out 0 10f
 
-* Operating point: Newton, then source stepping, and a 20 ns transient only
-* if both fail. The reference's nodesets and a 200 Gohm shunt on every node
-* let source stepping reach the running bias at slow_cold, where a transient
-* of 20 or 60 ns from the supply step still leaves the reference and the
-* V-to-I coming up. gmin stepping is left out: on this macro it failed at
-* most points after up to 3000 iterations, about half of a tuning point's
-* time, and where it did solve, source stepping gave the same state (every
-* node within 0.7 mV over the tuning deck's eight points at each corner).
-.option rshunt=2e11 gminsteps=0
+* Operating point: Newton, then gmin and then source stepping, and a 20 ns
+* transient only if all three fail. The reference's nodesets and a 200 Gohm
+* shunt on every node let source stepping reach the running bias at
+* slow_cold, where a transient of 20 or 60 ns from the supply step still
+* leaves the reference and the V-to-I coming up.
+.option rshunt=2e11
 .nodeset v(xtop.xbias.n1)=0.39 v(xtop.xbias.pg)=0.75 v(xtop.xbias.pc)=0.73 v(xtop.xbias.pcas)=0.52
 .nodeset v(xtop.xbias.vcn)=0.70 v(xtop.xbias.c)=0.69 v(xtop.xbias.n3)=0.33 v(xtop.xbias.ns)=0.39
 .nodeset v(xtop.xbias.vcs)=0.64 v(xtop.xbias.stn)=0 v(xtop.xbias.st)=0
