@@ -2,7 +2,7 @@ Postar startup: enable edge with every cell at equal outputs
 * ============================================================================
 * startup.sp  start-up from enable, band 0 at 0.3 V and band 3 at 0.8 V
 * ============================================================================
-* en is low at the operating point, so every output sits at vdd and the
+* en is low at the operating point, so every ring node sits at vdd and the
 * offset filter is discharged. en rises at 2 ns. A reference run at each
 * point starts with the bias settled and gives the period that the start-up
 * must reach. The reduction takes the final swing from 60 to 70 ns.
