@@ -142,9 +142,9 @@ severity, the fix or the reason for none, and the run that covers it.
        near vdd, and the ring ran only about 90 ns after the ramp.
      - serious
      - Ready from the nodes and latched (R16). While the reference is
-       down (iref collapsed) the latch is held clear and vbp at vss, so a
-       supply ramp with en high starts as from an en edge. The row still
-       misses (pending list).
+       down (iref collapsed) the latch is held clear and vbp at vss. The
+       row still misses, and after a slower ramp the frequency was seen low
+       for microseconds (pending list).
      - ramp_start, a row of the project's own, every corner
    * - R12
      - The swing follows vctrl, 207 mV at 0.3 V to 315 mV at 0.8 V at
@@ -280,6 +280,14 @@ severity, the fix or the reason for none, and the run that covers it.
      - Not mended. A loop-break run of each loop at every corner is to be
        added as a row of the project's own.
      - pending list: bias_cascode_loops
+   * - R27
+     - replica_loop excited vbn, which also drives the amplifier's tail,
+       and overstated the margin; by double injection fast_cold had 39.5
+       degrees.
+     - serious
+     - The aid's comparators leave the replica output at ready; amplifier
+       mirrors 0.5 um long.
+     - replica_loop, every corner; crossing row
 
 2. Checked and found sound
 ==========================
