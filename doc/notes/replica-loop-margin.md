@@ -71,7 +71,7 @@ ns.
 The start-up aid's boost pair and its window, level and fine comparators
 now see the replica output on a net of their own (sense), joined to it by
 a transmission gate (M179, M180, 3 um and 6 um) while ready is low. At
-ready the gate opens and M181 holds sense at vss, so the comparators leave
+ready the gate is switched off and M181 holds sense at vss, so the comparators leave
 the replica output once the macro runs; ready is latched, so they are no
 longer needed. The pull-down comparator stays on the replica output. All
 six mirror devices of the amplifier are 0.5 um long at half their width,
@@ -93,20 +93,20 @@ at slow_cold, 74.2 at slow_hot, 59.8 at fast_cold and 74.3 at fast_hot,
 and 54.2 degrees at ss, 1.32 V and -40 C in the crossing configuration
 (CI run named in the README).
 
-The changes cost elsewhere, and these costs are open:
+The changes moved other figures, and the losses among them are open:
 
 - ramp_start at fast_hot went from 58.2 to 59.7 ns (the kick's latch
   powers up released there, so the ring starts on its own; pending list,
-  kick_power_up), and band 3 at slow_cold and slow_hot starts 0.4 to 0.6
+  kick_power_up), and band 3 at slow_cold and slow_hot starts 0.5 to 0.6
   ns later (41.9 and 42.2 ns, startup deck). startup at fast_hot went from
   49.7 to 49.0 ns, and band 0 at fast_cold now reaches its settled period
   within the run (59.2 ns).
 - The replica error's standard deviation under mismatch at typical rose
   from 6.3 to 9.9 mV in band 0 at 0.3 V and from 6.2 to 8.4 mV in band 3
   at 0.8 V (9.0 mV in band 1 at 0.55 V, which the earlier deck did not
-  run), because the shorter mirrors quarter their area
-  (runs of the replica_loop deck over 30 mismatch samples at typical,
-  outside sign-off). The margin over those samples lay between 60.5 and
+  run), because the shorter mirrors quarter their area (runs of the
+  replica_loop deck over 30 mismatch samples at typical, outside
+  sign-off). The margin over those samples lay between 60.5 and
   73.1 degrees.
 - With the sense switch the macro's operating point no longer solved by
   gmin stepping at most points, and the macro decks took 356 minutes of
