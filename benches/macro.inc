@@ -56,7 +56,8 @@ cload7 ph7 0 10f
 ctest  test_out 0 10f
 
 * Operating point: Newton, then gmin and then source stepping, and a 20 ns
-* transient only if all three fail. The reference's nodesets and a 200 Gohm
+* transient only if all three fail (the decks that include ring_start.inc
+* leave gmin stepping out; the reason is there). The reference's nodesets and a 200 Gohm
 * shunt on every node let source stepping reach the running bias at
 * slow_cold, where a transient of 20 or 60 ns from the supply step still
 * leaves the reference and the V-to-I coming up.
